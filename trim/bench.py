@@ -1,0 +1,248 @@
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from trim.search import CORNER_HZ, PASSBAND_HZ, search
+from trim.tone import CaptureError, check_common_mode, common_mode_errors, load_capture, measure_gain, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+VCM = 0.9
+EMF_PEAK = 0.5
+CODE_DELAY = 100e-9
+EDGE = 1e-9
+RUN_TIMEOUT = 600
+PAIRS = [("outp", "outn"), ("xdut.o1p", "xdut.o1n")]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Tone:
+    frequency: float
+    settle: float
+    periods: int
+    max_step: float
+
+
+TONES = {
+    PASSBAND_HZ: Tone(PASSBAND_HZ, 10e-6, 2, 10e-9),
+    CORNER_HZ: Tone(CORNER_HZ, 3e-6, 6, 1e-9),
+}
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+        values[name] = os.environ[name]
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise BenchError(f"{name} names {values[name]}, which does not exist")
+    if not Path(values["SIGNOFF_DIR"]).is_dir():
+        raise BenchError(f"SIGNOFF_DIR names {values['SIGNOFF_DIR']}, which is not a folder")
+    try:
+        values["vdd"] = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {values['SIGNOFF_VDD']!r}, not a voltage") from None
+    return values
+
+
+def bits(code):
+    if not 0 <= code < 32:
+        raise BenchError(f"code {code} is outside 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def netlist(env, code, code_sources):
+    includes = [Path(env[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    includes += [ROOT / "spice/network.spice", ROOT / "spice/filter.spice"]
+    for path in includes[2:]:
+        if not Path(path).is_file():
+            raise BenchError(f"{path} does not exist")
+    lines = [f".include {path}" for path in includes]
+    lines += [
+        "",
+        "xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter",
+        "vsupply vdd 0 {vdd}",
+        f"vcommon vcmsource 0 {VCM}",
+        "rcommon vcmsource vcm 1k",
+        "ireference 0 iref 10u",
+        "rref iref 0 100meg",
+        "coutp outp 0 2p",
+        "coutn outn 0 2p",
+        "rsourcep srcp inp 1k",
+        "rsourcen srcn inn 1k",
+        "",
+    ]
+    for bit, level in enumerate(bits(code)):
+        lines.append(code_sources(bit, level))
+        lines.append(f"rd{bit} sd{bit} d{bit} 1k")
+    return lines
+
+
+def tone_deck(env, code, tone, capture):
+    stop = tone.settle + tone.periods / tone.frequency
+
+    # the code is applied after power-up with real edges, so the filter also settles from a code change
+    def code_source(bit, level):
+        volts = "{vdd}" if level else "0"
+        return f"vd{bit} sd{bit} 0 pwl(0 0 {CODE_DELAY:g} 0 {CODE_DELAY + EDGE:g} {volts})"
+
+    lines = [f"* trim tone, code {code}, {tone.frequency / 1e3:g} kHz"]
+    lines += netlist(env, code, code_source)
+    lines += [
+        f"vsourcep srcp 0 sin({VCM} {EMF_PEAK / 2} {tone.frequency:g} 0 0 0)",
+        f"vsourcen srcn 0 sin({VCM} {-EMF_PEAK / 2} {tone.frequency:g} 0 0 0)",
+        "",
+        ".save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {tone.max_step:g} {stop:g} 0 {tone.max_step:g}",
+        f"wrdata {capture} v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ac_deck(env, code, operating, response):
+    def code_source(bit, level):
+        return f"vd{bit} sd{bit} 0 {'{vdd}' if level else '0'}"
+
+    lines = [f"* trim corner, code {code}"]
+    lines += netlist(env, code, code_source)
+    lines += [
+        f"vsourcep srcp 0 dc {VCM} ac {EMF_PEAK / 2}",
+        f"vsourcen srcn 0 dc {VCM} ac {EMF_PEAK / 2} 180",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"wrdata {operating} v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)",
+        "ac dec 200 10k 20meg",
+        "let vout = v(outp) - v(outn)",
+        f"wrdata {response} vout",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+FATAL = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix|no such|not found", re.I | re.M)
+
+
+def run(workdir, name, deck, outputs):
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    for output in outputs:
+        (workdir / output).unlink(missing_ok=True)
+
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name, "-o", log_path.name],
+            cwd=workdir,
+            stdin=subprocess.DEVNULL,
+            capture_output=True,
+            text=True,
+            timeout=RUN_TIMEOUT,
+        )
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran longer than {RUN_TIMEOUT} s") from None
+
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    match = FATAL.search(log + result.stdout + result.stderr)
+    if result.returncode != 0 or match:
+        detail = match.group(0).strip() if match else f"exit status {result.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({detail}), see {log_path}")
+    for output in outputs:
+        if not (workdir / output).is_file():
+            raise BenchError(f"{name}: ngspice wrote no {output}, see {log_path}")
+
+
+def measure_tone(env, workdir, code, frequency, log):
+    tone = TONES[frequency]
+    name = f"tone_{int(frequency / 1e3)}k_code{code}"
+    capture = f"{name}.txt"
+    run(workdir, name, tone_deck(env, code, tone, capture), [capture])
+
+    # the filter has a second dc state with its outputs near 0 V
+    names, data = read_table(workdir / capture)
+    errors = common_mode_errors(names, data, PAIRS, tone.settle - 0.5 / frequency, tone.settle, VCM)
+    check_common_mode(errors)
+
+    gain = measure_gain(load_capture(workdir / capture), frequency, tone.settle, tone.periods, env["vdd"])
+    worst = max(abs(error) for error in errors.values())
+    print(f"code {code:2d} at {frequency / 1e6:g} MHz: {gain:+.3f} dB, cm error {1e3 * worst:.1f} mV", file=log)
+    return gain
+
+
+def corner_from_response(path):
+    names, data = read_table(path)
+    if data.shape[1] != 3 or names[0] != "frequency":
+        raise CaptureError(f"{path}: expected frequency, real and imaginary columns, got {', '.join(names)}")
+    if not np.all(np.isfinite(data)):
+        raise CaptureError(f"{path}: response holds non-finite values")
+    frequency = data[:, 0]
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise CaptureError(f"{path}: frequencies are not positive and increasing")
+    magnitude = np.hypot(data[:, 1], data[:, 2])
+    if magnitude[0] <= 0:
+        raise CaptureError(f"{path}: no response at {frequency[0]:g} Hz")
+
+    # relative to the lowest frequency of the sweep, which sits far below the corner
+    relative = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    target = 10 * np.log10(0.5)
+    below = np.nonzero(relative <= target)[0]
+    if below.size == 0:
+        raise CaptureError(f"{path}: response never falls 3 dB below its value at {frequency[0]:g} Hz")
+    index = below[0]
+    fraction = (target - relative[index - 1]) / (relative[index] - relative[index - 1])
+    low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    return float(10 ** (low + fraction * (high - low)))
+
+
+def corner_frequency(env, workdir, code):
+    name = f"ac_code{code}"
+    operating, response = f"{name}_op.txt", f"{name}.txt"
+    run(workdir, name, ac_deck(env, code, operating, response), [operating, response])
+
+    names, data = read_table(workdir / operating)
+    check_common_mode(common_mode_errors(names, data, PAIRS, 0, 0, VCM))
+    return corner_from_response(workdir / response)
+
+
+def main():
+    try:
+        env = environment()
+        workdir = Path(env["SIGNOFF_DIR"]).resolve()
+        result = search(lambda code, frequency: measure_tone(env, workdir, code, frequency, sys.stderr))
+        print(result.reason, file=sys.stderr)
+        if result.passband_db is not None:
+            print(f"passband_db = {result.passband_db:.3f}")
+        if result.code is not None:
+            print(f"code = {result.code}")
+            print(f"gain_rel_db = {result.gain_rel_db:.3f}")
+        if not result.passed:
+            return 1
+        print(f"fc_mhz = {corner_frequency(env, workdir, result.code) / 1e6:.4f}")
+    except (BenchError, CaptureError, ValueError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
