@@ -6,7 +6,7 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim clean
+.PHONY: all venv test signoff sim stepcheck clean
 
 all: test signoff
 
@@ -28,3 +28,7 @@ sim: venv
 
 clean:
 	rm -rf build
+
+# closed-loop step at OTA1's output pins, outside the sign-off rows
+stepcheck: venv
+	signoff sim $(CONFIG) stepcheck --corner tt

@@ -40,8 +40,14 @@ if (cm1 lt 0.02) & (cm2 lt 0.02)
   end
   print cm_error_mv
 else
-  echo "error: the filter sits in a dc state off vcm"
-  print cm1 cm2
+
+* no tone off the operating point, but the common-mode row still gets its figure
+  echo "the filter sits more than 20 mV off vcm, so no gain is measured"
+  let cm_error_mv = 1000*cm1
+  if cm2 gt cm1
+    let cm_error_mv = 1000*cm2
+  end
+  print cm_error_mv
 end
 .endc
 .end
