@@ -18,19 +18,19 @@ The plan of the filter was read against the specification before any circuit was
      - serious
      - The PMOS load and cascode carry four times the pair current, an NMOS sink at node A returns the excess, and gm7 is at least 4 gm1. The rule is beta gm1 (Cc+CB)/(gm7 Cc) at most 0.3.
      - ``loop`` bench, rows ota1_margin, ota2_margin, ota1_cm_margin, ota2_cm_margin, with gain margins printed
-     - Margins met on the schematic at tt, ss and ff: DM 62.9 to 77.3 degrees, CM 56.7 to 71.5 degrees, gain margins 7.9 to 14.7 dB, crossovers 96 to 101 MHz. The rule itself is missed: gm7 reaches 2.4 to 2.9 gm1 and the ratio is about 0.44 (see the design failures).
+     - Margins met on the schematic at tt, ss and ff: DM 62.9 to 77.3 degrees, CM 59.0 to 75.1 degrees, DM gain margins 7.9 to 9.1 dB, crossovers 96 to 101 MHz. The rule itself is missed: gm7 reaches 2.4 to 2.9 gm1 and the ratio is about 0.44 (see the design failures).
    * - R2
      - A1's return ratio, with A1's output cut, sees the positive loop through A2, R3 and Rq, so T1 is negative at DC while T2 is positive. A margin read by unwrapping from DC is 180 degrees off for A1.
      - moderate
      - The margin is 180 degrees plus the wrapped phase at the last 0 dB crossing. The ``loop`` bench checks the sign of each return ratio at DC and prints no margin when it is wrong. A closed-loop cross-check of OTA1 is recorded below.
      - ``loop`` bench, closed-loop cross-check
-     - Met. T1 is negative and T2 positive at DC at every corner (loop bench). The closed-loop step at OTA1's output pins (``stepcheck`` bench, tt, schematic) rises in 4.0 ns with no overshoot, as a loop with more than 70 degrees of margin should.
+     - Met. T1 is negative and T2 positive at DC at every corner (loop bench). The closed-loop step at OTA1's output pins (``stepcheck`` bench, tt, schematic) rises in 3.4 ns with no overshoot, as a loop with more than 70 degrees of margin should.
    * - R3
      - Power-up with every node at 0 V, or with the outputs low, can hold both input pairs off while the fixed PMOS load holds node A high and the outputs at 10 to 20 mV. The operating point behind the ac benches then has two solutions.
      - serious
      - The node-A sink is larger than the fixed half of the PMOS load, so with both pairs off node A is pulled low and the outputs rise. Every bench that starts from an operating point prints no figure unless both output common modes lie within 20 mV of vcm.
      - ``powerup`` bench, row startup, and the dc state check in every deck
-     - Met on the schematic: both output common modes settle within 0.85 to 1.12 us at tt, ss and ff. The starts from every node at vdd and with vcm and iref late are not run yet.
+     - Met on the schematic: both output common modes settle within 1.5 to 2.1 us at tt, ss and ff. The starts from every node at vdd and with vcm and iref late are not run yet.
    * - R4
      - At the fast corner code 31 leaves the corner at 2.013 to 2.019 MHz, so a search that demands a crossing of -3.01 dB rejects every good fast part. A dead filter runs to code 0 like a good slow part.
      - moderate

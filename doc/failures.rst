@@ -13,17 +13,21 @@ Fix: the node-A sink went to 130 uA, the cascode to 240/0.15, the steered loads 
 Cascode gm below four times the pair gm
 ---------------------------------------
 
-The rule gm7 at least 4 gm1 could not be met within the supply budget. A pfet_01v8 reaches a gm/Id of about 15 at 27 C even at 400/0.15, so 3.2 mS needs about 210 uA in each cascode. The amp reaches 2.4 to 2.9 times gm1, and beta gm1 (Cc+CB)/(gm7 Cc) is about 0.44 against 0.3. The margins that the rule protects are met anyway: the ``loop`` bench reads gain margins of 8 dB or more at tt, ss and ff in the scratch loop runs of the amp's own design.
+The rule gm7 at least 4 gm1 could not be met within the supply budget. A pfet_01v8 reaches a gm/Id of about 15 at 27 C even at 400/0.15, so 3.2 mS needs about 210 uA in each cascode. The amp reaches 2.4 to 2.9 times gm1, and beta gm1 (Cc+CB)/(gm7 Cc) is about 0.44 against 0.3. The margins that the rule protects are met anyway. The ``loop`` bench reads differential gain margins of 7.9 to 9.1 dB and phase margins of 62.9 to 77.3 degrees at tt, ss and ff (``signoff run signoff/filter.toml``, schematic).
 
 Loads in triode from the cascode bias
 -------------------------------------
 
 A plain diode for the cascode gate left the PMOS loads at 0.135 V of VSD. A wide-swing bias replaced it. A short PMOS in triode (0.42/0.2) sets the load VSD near 0.3 V, and a diode of the cascode's own density tracks its VT.
 
-Common-mode error from mirror errors
-------------------------------------
+Output common-mode error
+------------------------
 
-The CMFB is diode-loaded, so its DC gain is about 0.5 mV per uA of load error. Mirrors at 0.2 V of VDS gave output common-mode errors of +21 to +33 mV at ss. Every NMOS mirror went to L = 1, the PMOS diodes got replica cascodes, and the CMFB pair was widened. The residual is about 13 mV at ss and ff. Steered loads at L = 0.15 were tried and dropped, because the ff error went to -35 mV.
+The CMFB amplifier was first a degenerated pair into a diode, and its DC transconductance was only about 0.1 mS. Every current error that the common-mode loop must correct at node B was divided by it. Mirrors at 0.2 V of VDS gave output common-mode errors of +21 to +33 mV at ss. Every NMOS mirror then went to L = 1, the PMOS diodes got replica cascodes and the CMFB pair was widened, which left about 13 mV at ss and ff. Steered loads at L = 0.15 were tried and dropped, because the ff error went to -35 mV.
+
+The ten fixed-seed mismatch samples of the ``tone`` bench at tt then read 3 to 27 mV against the 20 mV limit. A threshold step on one device at a time, weighted by the kit's threshold spread for its size, put 57% of the variance on the steer diode (10/0.25) and 26% on the fixed-load replica (10/0.5). A slow, high-gain path now runs in parallel with the degenerated pair. A weak-inversion pair (10/2) into a long PMOS mirror drives a PMOS that diverts about 8 uA from the steer diode, and its gate capacitance sets the slow pole, so it fixes the DC output common mode while the degenerated pair still sets the loop above 1 MHz. The CMFB half tails went from 20 to 30 uA so that the diverting PMOS never turns off, and the degeneration from 4.5 to 5.8 kOhm to keep the ff common-mode margin. The samples now read 0.7 to 3.1 mV and the nominal error is below 0.2 mV at every corner (``signoff run signoff/filter.toml``, schematic). Start-up takes about 0.8 us longer, because the slow node must charge.
+
+A first version of the slow path sat 3.8 mV off at ss, because its pair and mirror ran at unequal drain voltages at 1.62 V and -40 C. The diverting device was then made a PMOS at the density of the mirror, so that its gate sits near the mirror's at every corner.
 
 Junction diode of the switch well
 ---------------------------------

@@ -14,7 +14,49 @@ PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/filter.toml` on the schematic (transistor netlists with junction areas and estimated wire loads, no layout yet). Each is the worst of tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low), at the trim code that the 27 C trim chooses for each corner's passives (0, 13 and 31).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Corner at the design code, typical | 1.94 to 2.06 MHz | 1.9914 MHz | tt | met |
+| Corner after trim at 27 C | 1.94 to 2.06 MHz | 2.0381 MHz (code 31) | ff | met |
+| OTA1 in-loop phase margin | at least 55 deg | 73.0 deg | ff | met |
+| OTA2 in-loop phase margin | at least 55 deg | 62.9 deg | ff | met |
+| OTA1 common-mode loop phase margin | at least 45 deg | 64.2 deg | ff | met |
+| OTA2 common-mode loop phase margin | at least 45 deg | 59.0 deg | ff | met |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.16 mV | ss | met |
+| Output common-mode error, 10 mismatch samples | at most 20 mV | 3.1 mV | tt | met |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.071 dB | ff | met |
+| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -98.1 dBc | ss | met, stretch met |
+| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 137.1 µVrms | ss | met, stretch missed |
+| Supply current, idle | at most 3 mA at tt | 1.95 mA | tt | met |
+| Start-up, common mode within 20 mV | at most 10 µs | 2.09 µs | ss | met |
+| Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 210 mV | ss | met |
+| Model corner against the transistors | at most 2% | none | | open, no model yet |
+
+The loop-gain crossovers lie at 96 to 101 MHz and the differential gain margins at 7.9 to 9.1 dB in the same run. Open items are listed in `signoff/pending`, which CI prints.
+
+## Verification
+
+The benches are plain ngspice decks in `benches/`, except the trim search, which is a command bench (`python3 -m trim.bench`). signoff supplies the models, corner, temperature and mismatch seed. Every deck drives 1 Vppd through 1 kΩ per leg, loads each output with 2 pF, feeds `iref` from a current source and the code pins through 1 kΩ, and runs at the code that the 27 C trim chooses for the corner's own passives (`benches/code.spice`). Every deck that starts from an operating point measures nothing unless both output common modes lie within 20 mV of `vcm`, because the filter has a second DC state with its outputs near ground.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| response | ac | `fc_mhz`, the -3 dB corner relative to 100 kHz |
+| loop | ac, double injection | `ota1_pm_deg`, `ota2_pm_deg`, `ota1_cm_pm_deg`, `ota2_cm_pm_deg`, with crossovers and gain margins |
+| tone | tran, 100 kHz | `gain_db` from the source EMF, `cm_error_mv` of both amps |
+| hd3 | tran, 500 kHz, 1 ns grid | `hd3_dbc` over four whole periods |
+| noise | .noise | `out_uvrms`, differential, 10 kHz to 2 MHz |
+| powerup | tran from every node at 0 V | `settle_us`, `idd_ma` |
+| headroom | op and ac, ss only | `margin_mv`, how far `vcm` can fall in 10 mV steps |
+| trim | command | `fc_mhz` at the code that the tester's search chooses, at 27 C |
+| stepcheck | tran, not a sign-off row | overshoot and rise time of a 1 mV step at OTA1's output pins (`make stepcheck`) |
+
+The loop bench cuts each amp's outputs at its pins inside the closed filter, with a series voltage source and a shunt current source on each output, injected in antiphase for the differential loop and in phase for the common-mode loop. The return ratio is T = (Tv Ti - 1)/(Tv + Ti + 2), and the margin is 180 degrees plus the wrapped phase of T at its last unity crossing. OTA1's return ratio is negative at DC, because with its output cut the rest of the filter forms a positive loop through OTA2, while OTA2's is positive. The bench checks both signs and prints no margin when one is wrong.
+
+## Trim procedure
+
+The tester drives 1 Vppd through 1 kΩ and fits a sine at the known frequency over whole periods after settling. It measures the gain at 100 kHz first and rejects the part outside 0 ± 0.3 dB. Each gain at 2.0 MHz is then taken relative to it, and a binary search on the code (more code, more capacitance, lower corner) finds the two codes either side of -3.01 dB and keeps the nearer. At the ends of the range it may stop on code 0 or 31 without a crossing. The part passes only if its final relative gain lies between -3.28 and -2.76 dB, a corner of 1.94 to 2.06 MHz. A missing, empty, short, clipped (within 0.1 V of a rail, or a fit residual above 2% of the tone) or non-finite capture raises an error.
 
 ## Set-up
 
