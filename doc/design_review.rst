@@ -18,7 +18,7 @@ The plan of the filter was read against the specification before any circuit was
      - serious
      - The PMOS load and cascode carry four times the pair current, an NMOS sink at node A returns the excess, and gm7 is at least 4 gm1. The rule is beta gm1 (Cc+CB)/(gm7 Cc) at most 0.3.
      - ``loop`` bench, rows ota1_margin, ota2_margin, ota1_cm_margin, ota2_cm_margin, with gain margins printed
-     - Margins met on the schematic at tt, ss and ff: DM 62.9 to 77.3 degrees, CM 59.0 to 75.1 degrees, DM gain margins 7.9 to 9.1 dB, crossovers 96 to 101 MHz. The rule itself is missed: gm7 reaches 2.4 to 2.9 gm1 and the ratio is about 0.44 (see the design failures).
+     - Margins met on the schematic at tt, ss and ff: DM 62.9 to 77.3 degrees, CM 59.0 to 75.1 degrees, DM gain margins 7.9 to 9.1 dB, crossovers 96 to 101 MHz. The rule itself is missed: gm7 reaches 2.4 to 2.5 gm1 and the ratio is about 0.45 (see the design failures).
    * - R2
      - A1's return ratio, with A1's output cut, sees the positive loop through A2, R3 and Rq, so T1 is negative at DC while T2 is positive. A margin read by unwrapping from DC is 180 degrees off for A1.
      - moderate

@@ -13,7 +13,7 @@ Fix: the node-A sink went to 130 uA, the cascode to 240/0.15, the steered loads 
 Cascode gm below four times the pair gm
 ---------------------------------------
 
-The rule gm7 at least 4 gm1 could not be met within the supply budget. A pfet_01v8 reaches a gm/Id of about 15 at 27 C even at 400/0.15, so 3.2 mS needs about 210 uA in each cascode. The amp reaches 2.4 to 2.9 times gm1, and beta gm1 (Cc+CB)/(gm7 Cc) is about 0.44 against 0.3. The margins that the rule protects are met anyway. The ``loop`` bench reads differential gain margins of 7.9 to 9.1 dB and phase margins of 62.9 to 77.3 degrees at tt, ss and ff (``signoff run signoff/filter.toml``, schematic).
+The rule gm7 at least 4 gm1 could not be met within the supply budget. A pfet_01v8 reaches a gm/Id of about 15 at 27 C even at 400/0.15, so 3.2 mS needs about 210 uA in each cascode. The amp reaches 2.4 to 2.5 times gm1 (gm1 0.80 to 0.97 mS, gm7 1.9 to 2.5 mS at the operating points of the ``tone`` decks at tt, ss and ff, schematic), and beta gm1 (Cc+CB)/(gm7 Cc) is about 0.45 against 0.3. The margins that the rule protects are met anyway. The ``loop`` bench reads differential gain margins of 7.9 to 9.1 dB and phase margins of 62.9 to 77.3 degrees at tt, ss and ff (``signoff run signoff/filter.toml``, schematic).
 
 Loads in triode from the cascode bias
 -------------------------------------

@@ -180,3 +180,10 @@ def test_common_mode_missing_node():
     names, data = common_mode_table(0.9, 0.9)
     with pytest.raises(CaptureError, match="no column"):
         common_mode_errors(names[:3], data[:, :3], PAIRS, 0.5e-6, 1e-6, 0.9)
+
+
+def test_comment_lines_only_is_empty(tmp_path):
+    path = tmp_path / "notes.csv"
+    path.write_text("# a note\n# another\n")
+    with pytest.raises(CaptureError, match="empty"):
+        load_capture(path)

@@ -40,7 +40,7 @@ def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise CaptureError(f"{path}: capture not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise CaptureError(f"{path}: capture is empty")
 
