@@ -8,11 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from trim.search import CORNER_HZ, PASSBAND_HZ, search
-from trim.tone import CaptureError, check_common_mode, common_mode_errors, load_capture, measure_gain, read_table
+from trim.tone import EMF_PEAK, CaptureError, check_common_mode, common_mode_errors, load_capture, measure_gain, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 VCM = 0.9
-EMF_PEAK = 0.5
 CODE_DELAY = 100e-9
 EDGE = 1e-9
 RUN_TIMEOUT = 600
