@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the filter was built, with its cause and the fix now in the design. Figures are from the schematic unless an entry says otherwise.
+Each entry is a failure met while the filter was built, with its cause and the fix now in the design. Every figure is from the schematic. Where an entry names no bench, the figure came from a working deck of the block that is not kept in the project (the amp in a copy of the filter with ideal resistors and capacitors, or the bank alone), and it is not reproduced by any committed bench.
 
 Amp stability, first cut
 ------------------------
