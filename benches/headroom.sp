@@ -1,57 +1,201 @@
-PauBasebandTrim headroom: common-mode target lowered until the filter fails
+PauBasebandTrim headroom: common-mode target lowered until a pair, tail or cmfb device leaves saturation
 .include code.spice
 .include supplies.spice
 .include ../spice/network.spice
 .include ../spice/filter.spice
 
+* replica sizes, each device line copied from spice/amp.spice, which they must follow
+* sizes stay literal: an expression can round l=0.25 across a model bin edge, a few mv of vth off the amp
+.subckt size0 d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=169.3 ps=190.4
+.ends size0
+.subckt size1 d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=211.6 ps=232.8
+.ends size1
+.subckt size9 d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+.ends size9
+.subckt size111 d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=63.48 ps=84.64
+.ends size111
+.subckt size112 d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+.ends size112
+.subckt size14 d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
+.ends size14
+.subckt size16 d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+.ends size16
+.subckt size12 d g s b
+xm d g s b sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
+.ends size12
+.subckt size12c d g s b
+xm d g s b sky130_fd_pr__pfet_01v8 w=37 l=0.15 nf=4 ad=5.365 as=8.047 pd=39.32 ps=58.98
+.ends size12c
+.subckt size17 d g s b
+xm d g s b sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+.ends size17
+.subckt size19 d g s b
+xm d g s b sky130_fd_pr__pfet_01v8 w=120 l=4 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12
+.ends size19
+
 * inputs ride on vcm, as they would behind the previous stage
-vinp srcp vcmsrc dc 0 ac 0.5
-vinn srcn vcmsrc dc 0 ac 0.5 180
+vinp srcp vcmsrc 0
+vinn srcn vcmsrc 0
 xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter
+
+* replicas
+* device names inside the amp change on extraction, so each watched device is copied here with its
+* terminals driven from the amp's nets through vcvs, which load nothing in the filter
+.subckt copy d g s b dr gr sr br
+ed dr 0 d 0 1
+eg gr 0 g 0 1
+es sr 0 s 0 1
+eb br 0 b 0 1
+.ends copy
+
+* pair, tail and cmfb amplifier of xa1
+xc1m0 xdut.xa1.tail xdut.ib1 0 0 w1m0_d w1m0_g w1m0_s w1m0_b copy
+xw1m0 w1m0_d w1m0_g w1m0_s w1m0_b size0
+xc1m1 xdut.xa1.b1 xdut.s1p xdut.xa1.tail 0 w1m1_d w1m1_g w1m1_s w1m1_b copy
+xw1m1 w1m1_d w1m1_g w1m1_s w1m1_b size1
+xc1m2 xdut.xa1.b2 xdut.s1n xdut.xa1.tail 0 w1m2_d w1m2_g w1m2_s w1m2_b copy
+xw1m2 w1m2_d w1m2_g w1m2_s w1m2_b size1
+xc1m9 xdut.xa1.steer xdut.xa1.sense xdut.xa1.cmtail1 0 w1m9_d w1m9_g w1m9_s w1m9_b copy
+xw1m9 w1m9_d w1m9_g w1m9_s w1m9_b size9
+xc1m10 xdut.xa1.steerref vcm xdut.xa1.cmtail2 0 w1m10_d w1m10_g w1m10_s w1m10_b copy
+xw1m10 w1m10_d w1m10_g w1m10_s w1m10_b size9
+xc1m111 xdut.xa1.cmtail1 xdut.ib1 0 0 w1m111_d w1m111_g w1m111_s w1m111_b copy
+xw1m111 w1m111_d w1m111_g w1m111_s w1m111_b size111
+xc1m112 xdut.xa1.cmtail2 xdut.ib1 0 0 w1m112_d w1m112_g w1m112_s w1m112_b copy
+xw1m112 w1m112_d w1m112_g w1m112_s w1m112_b size112
+xc1m14 xdut.xa1.cmmir xdut.xa1.sense xdut.xa1.cmtail3 0 w1m14_d w1m14_g w1m14_s w1m14_b copy
+xw1m14 w1m14_d w1m14_g w1m14_s w1m14_b size14
+xc1m15 xdut.xa1.cmint vcm xdut.xa1.cmtail3 0 w1m15_d w1m15_g w1m15_s w1m15_b copy
+xw1m15 w1m15_d w1m15_g w1m15_s w1m15_b size14
+xc1m16 xdut.xa1.cmtail3 xdut.ib1 0 0 w1m16_d w1m16_g w1m16_s w1m16_b copy
+xw1m16 w1m16_d w1m16_g w1m16_s w1m16_b size16
+xc1m12 xdut.xa1.steerb xdut.xa1.steer vdd vdd w1m12_d w1m12_g w1m12_s w1m12_b copy
+xw1m12 w1m12_d w1m12_g w1m12_s w1m12_b size12
+xc1m12c xdut.xa1.steer xdut.xa1.vbc xdut.xa1.steerb vdd w1m12c_d w1m12c_g w1m12c_s w1m12c_b copy
+xw1m12c w1m12c_d w1m12c_g w1m12c_s w1m12c_b size12c
+xc1m13 xdut.xa1.refb xdut.xa1.steerref vdd vdd w1m13_d w1m13_g w1m13_s w1m13_b copy
+xw1m13 w1m13_d w1m13_g w1m13_s w1m13_b size12
+xc1m13c xdut.xa1.steerref xdut.xa1.vbc xdut.xa1.refb vdd w1m13c_d w1m13c_g w1m13c_s w1m13c_b copy
+xw1m13c w1m13c_d w1m13c_g w1m13c_s w1m13c_b size12c
+xc1m17 xdut.xa1.cmmir xdut.xa1.cmmir vdd vdd w1m17_d w1m17_g w1m17_s w1m17_b copy
+xw1m17 w1m17_d w1m17_g w1m17_s w1m17_b size17
+xc1m18 xdut.xa1.cmint xdut.xa1.cmmir vdd vdd w1m18_d w1m18_g w1m18_s w1m18_b copy
+xw1m18 w1m18_d w1m18_g w1m18_s w1m18_b size17
+xc1m19 xdut.xa1.steer xdut.xa1.cmint vdd vdd w1m19_d w1m19_g w1m19_s w1m19_b copy
+xw1m19 w1m19_d w1m19_g w1m19_s w1m19_b size19
+
+* the same of xa2
+xc2m0 xdut.xa2.tail xdut.ib2 0 0 w2m0_d w2m0_g w2m0_s w2m0_b copy
+xw2m0 w2m0_d w2m0_g w2m0_s w2m0_b size0
+xc2m1 xdut.xa2.b1 xdut.s2p xdut.xa2.tail 0 w2m1_d w2m1_g w2m1_s w2m1_b copy
+xw2m1 w2m1_d w2m1_g w2m1_s w2m1_b size1
+xc2m2 xdut.xa2.b2 xdut.s2n xdut.xa2.tail 0 w2m2_d w2m2_g w2m2_s w2m2_b copy
+xw2m2 w2m2_d w2m2_g w2m2_s w2m2_b size1
+xc2m9 xdut.xa2.steer xdut.xa2.sense xdut.xa2.cmtail1 0 w2m9_d w2m9_g w2m9_s w2m9_b copy
+xw2m9 w2m9_d w2m9_g w2m9_s w2m9_b size9
+xc2m10 xdut.xa2.steerref vcm xdut.xa2.cmtail2 0 w2m10_d w2m10_g w2m10_s w2m10_b copy
+xw2m10 w2m10_d w2m10_g w2m10_s w2m10_b size9
+xc2m111 xdut.xa2.cmtail1 xdut.ib2 0 0 w2m111_d w2m111_g w2m111_s w2m111_b copy
+xw2m111 w2m111_d w2m111_g w2m111_s w2m111_b size111
+xc2m112 xdut.xa2.cmtail2 xdut.ib2 0 0 w2m112_d w2m112_g w2m112_s w2m112_b copy
+xw2m112 w2m112_d w2m112_g w2m112_s w2m112_b size112
+xc2m14 xdut.xa2.cmmir xdut.xa2.sense xdut.xa2.cmtail3 0 w2m14_d w2m14_g w2m14_s w2m14_b copy
+xw2m14 w2m14_d w2m14_g w2m14_s w2m14_b size14
+xc2m15 xdut.xa2.cmint vcm xdut.xa2.cmtail3 0 w2m15_d w2m15_g w2m15_s w2m15_b copy
+xw2m15 w2m15_d w2m15_g w2m15_s w2m15_b size14
+xc2m16 xdut.xa2.cmtail3 xdut.ib2 0 0 w2m16_d w2m16_g w2m16_s w2m16_b copy
+xw2m16 w2m16_d w2m16_g w2m16_s w2m16_b size16
+xc2m12 xdut.xa2.steerb xdut.xa2.steer vdd vdd w2m12_d w2m12_g w2m12_s w2m12_b copy
+xw2m12 w2m12_d w2m12_g w2m12_s w2m12_b size12
+xc2m12c xdut.xa2.steer xdut.xa2.vbc xdut.xa2.steerb vdd w2m12c_d w2m12c_g w2m12c_s w2m12c_b copy
+xw2m12c w2m12c_d w2m12c_g w2m12c_s w2m12c_b size12c
+xc2m13 xdut.xa2.refb xdut.xa2.steerref vdd vdd w2m13_d w2m13_g w2m13_s w2m13_b copy
+xw2m13 w2m13_d w2m13_g w2m13_s w2m13_b size12
+xc2m13c xdut.xa2.steerref xdut.xa2.vbc xdut.xa2.refb vdd w2m13c_d w2m13c_g w2m13c_s w2m13c_b copy
+xw2m13c w2m13c_d w2m13c_g w2m13c_s w2m13c_b size12c
+xc2m17 xdut.xa2.cmmir xdut.xa2.cmmir vdd vdd w2m17_d w2m17_g w2m17_s w2m17_b copy
+xw2m17 w2m17_d w2m17_g w2m17_s w2m17_b size17
+xc2m18 xdut.xa2.cmint xdut.xa2.cmmir vdd vdd w2m18_d w2m18_g w2m18_s w2m18_b copy
+xw2m18 w2m18_d w2m18_g w2m18_s w2m18_b size17
+xc2m19 xdut.xa2.steer xdut.xa2.cmint vdd vdd w2m19_d w2m19_g w2m19_s w2m19_b copy
+xw2m19 w2m19_d w2m19_g w2m19_s w2m19_b size19
 
 .control
 set num_threads=1
 save outp outn xdut.o1p xdut.o1n vcm
+set nmos = ( m0 m1 m2 m9 m10 m111 m112 m14 m15 m16 )
+set pmos = ( m12 m12c m13 m13c m17 m18 m19 )
 
-* reference at the target
+* dc state at the target
 op
 let cm1 = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(vcm))
 let cm2 = abs((v(outp) + v(outn))/2 - v(vcm))
-if (cm1 lt 0.02) & (cm2 lt 0.02)
-  ac lin 1 100k 100k
-  let gain = db(v(outp) - v(outn))
-  set reference = "$&gain"
-  set good = 0.9
-  set failed = 0
-
-* 10 mV steps down, stop at the first failing step
-  repeat 40
-    if $failed eq 0
-      let level = $good - 0.01
-      set level = "$&level"
-      alter vref = $level
-      op
-      let e1 = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(vcm))
-      let e2 = abs((v(outp) + v(outn))/2 - v(vcm))
-      let worst = vecmax(e1)
-      if e2 gt e1
-        let worst = vecmax(e2)
-      end
-      set cmworst = "$&worst"
-      ac lin 1 100k 100k
-      let loss = $reference - db(v(outp) - v(outn))
-      if (loss gt 0.1) | ($cmworst gt 0.02)
-        set failed = 1
-      else
-        set good = $level
-      end
-    end
-  end
-  let margin_mv = 1000*(0.9 - $good)
-  print margin_mv
-else
+if (cm1 ge 0.02) | (cm2 ge 0.02)
   echo "error: the filter sits in a dc state off vcm"
   print cm1 cm2
+  quit 1
+end
+foreach amp 1 2
+  foreach dev $nmos
+    let room{$amp}{$dev} = @m.xw{$amp}{$dev}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xw{$amp}{$dev}.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+  foreach dev $pmos
+    let room{$amp}{$dev} = @m.xw{$amp}{$dev}.xm.msky130_fd_pr__pfet_01v8[vds] - @m.xw{$amp}{$dev}.xm.msky130_fd_pr__pfet_01v8[vdsat]
+  end
+end
+set target = $curplot
+
+* 10 mV steps down, stop at the first step that leaves a device out of saturation
+set good = 0.9
+set failed = 0
+set limit = none
+repeat 40
+  if $failed eq 0
+    let level = $good - 0.01
+    set level = "$&level"
+    alter vref = $level
+    op
+    let worst = 1
+    foreach amp 1 2
+      foreach dev $nmos
+        let room = @m.xw{$amp}{$dev}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xw{$amp}{$dev}.xm.msky130_fd_pr__nfet_01v8[vdsat]
+        if room lt worst
+          let worst = room
+          set limit = xa{$amp}.x{$dev}
+          set limitvec = room{$amp}{$dev}
+        end
+      end
+      foreach dev $pmos
+        let room = @m.xw{$amp}{$dev}.xm.msky130_fd_pr__pfet_01v8[vds] - @m.xw{$amp}{$dev}.xm.msky130_fd_pr__pfet_01v8[vdsat]
+        if room lt worst
+          let worst = room
+          set limit = xa{$amp}.x{$dev}
+          set limitvec = room{$amp}{$dev}
+        end
+      end
+    end
+    if worst lt 0
+      set failed = 1
+    else
+      set good = $level
+    end
+  end
+end
+
+let margin_mv = 1000*(0.9 - $good)
+print margin_mv
+if $failed eq 1
+  let target_mv = 1000*{$target}.{$limitvec}
+  echo "limited by $limit, vds - vdsat $&target_mv mV at the target"
+else
+  echo "no watched device leaves saturation down to $good V"
 end
 .endc
 .end
