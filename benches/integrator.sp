@@ -23,7 +23,7 @@ xcfn s2p outn sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.5
 
 * dc path
 * an integrator alone has no dc feedback. rq of the lossy integrator across each capacitor sets the
-* operating point and is about 40 times the capacitor's reactance at the 100 mhz crossover
+* operating point and is about 35 times the capacitor's reactance at the 100 mhz crossover
 xrqp outp s2n 0 sky130_fd_pr__res_high_po w=1.41 l=50.245
 xrqn outn s2p 0 sky130_fd_pr__res_high_po w=1.41 l=50.245
 
