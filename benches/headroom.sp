@@ -7,10 +7,10 @@ PauBasebandTrim headroom: common-mode target lowered until a pair, tail or cmfb 
 * replica sizes, each device line copied from spice/amp.spice, which they must follow
 * sizes stay literal: an expression can round l=0.25 across a model bin edge, a few mv of vth off the amp
 .subckt size0 d g s b
-xm d g s b sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=169.3 ps=190.4
+xm d g s b sky130_fd_pr__nfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=201.3 ps=226.4
 .ends size0
 .subckt size1 d g s b
-xm d g s b sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=211.6 ps=232.8
+xm d g s b sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=253.9 ps=275.1
 .ends size1
 .subckt size9 d g s b
 xm d g s b sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
