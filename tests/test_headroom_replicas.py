@@ -1,0 +1,25 @@
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = re.compile(r"(sky130_fd_pr__\w+)\s+((?:\w+=\S+\s*)+)")
+
+
+def device_sizes(text, pattern):
+    sizes = {}
+    for match in re.finditer(pattern, text, re.M):
+        name, line = match.group(1), match.group(2)
+        found = PARAMETERS.search(line)
+        assert found, f"no model and sizes in: {line}"
+        sizes[name] = (found.group(1), found.group(2).split())
+    return sizes
+
+
+def test_replicas_follow_the_amp():
+    amp = device_sizes((ROOT / "spice/amp.spice").read_text(), r"^(xm\w+)\s+(.*)$")
+    deck = (ROOT / "benches/headroom.sp").read_text()
+    replicas = device_sizes(deck, r"^\.subckt size(\w+) d g s b\n^xm d g s b (.*)$")
+    assert len(replicas) >= 10
+    for name, size in replicas.items():
+        assert f"xm{name}" in amp, f"replica size{name} has no xm{name} in the amp"
+        assert size == amp[f"xm{name}"], f"replica size{name} differs from xm{name} in the amp"
