@@ -21,11 +21,10 @@ crossings=(
 run() {
   local name=$1 bench=$2; shift 2
   local log=$out/$bench.$name.log
-  if signoff sim $config "$bench" --out "$out/run.$bench.$name" $mode "$@" >"$log" 2>&1; then
-    echo "$name $bench: $(grep -m1 "^$bench " "$log" || echo 'no figures')"
-  else
-    echo "$name $bench: failed, see $log"
-  fi
+  # a row outside its own corners reads as missed, so the figures are printed either way
+  local status=0
+  signoff sim $config "$bench" --out "$out/run.$bench.$name" $mode "$@" >"$log" 2>&1 || status=$?
+  echo "$name $bench (exit $status): $(grep -m1 "^$bench " "$log" || echo "no figures, see $log")"
 }
 
 jobs=${JOBS:-4}
