@@ -6,7 +6,7 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim stepcheck clean
+.PHONY: all venv test signoff sim stepcheck clean layout layout-png
 
 all: test signoff
 
@@ -32,3 +32,15 @@ clean:
 # closed-loop step at OTA1's output pins, outside the sign-off rows
 stepcheck: venv
 	signoff sim $(CONFIG) stepcheck --corner tt
+
+# amp layout from its magic script, and a picture of it
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/amp.gds
+
+build/layout/amp.gds: layout/amp.tcl spice/amp.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/amp.tcl </dev/null
+
+layout-png: build/layout/amp.gds
+	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/amp.gds doc/amp_layout.png

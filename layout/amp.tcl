@@ -1,0 +1,770 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir [file join $build cells]
+cd [file join $build cells]
+foreach stale [glob -nocomplain *.mag] {file delete $stale}
+
+# layout choices, sizes come from the schematic
+# mos: pieces in parallel, resistors: pieces in series
+set pieces {xm1 2 xm2 2 xm61 2 xm62 2 xm19 2 xra 16 xrb 16 xrs3 7}
+set gap 240          ;# between guard rings in a row (1.2 um)
+set rail 200         ;# supply rail under each row (1 um)
+
+# internal units are 5 nm
+proc um {value} {return [expr {int(round($value * 200.0))}]}
+
+# schematic devices
+proc read_schematic {path} {
+    set devices [dict create]
+    set file [open $path]
+    set text [read $file]
+    close $file
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line \$] 0]]
+        if {![string match x* $line]} continue
+        set tokens [regexp -all -inline {\S+} $line]
+        set params [dict create nodes {}]
+        foreach token [lrange $tokens 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $token -> key value]} {
+                dict set params $key $value
+            } elseif {[string match sky130_* $token]} {
+                dict set params model $token
+            } else {
+                dict lappend params nodes $token
+            }
+        }
+        dict set devices [lindex $tokens 0] $params
+    }
+    return $devices
+}
+
+# generated cells are written once to read back their shapes
+proc cell_shapes {cell} {
+    writeall force $cell
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set shapes [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            if {$layer ne "checkpaint"} {dict lappend shapes $layer [list $x0 $y0 $x1 $y1]}
+        }
+        if {[regexp {^string FIXED_BBOX (.*)$} $line -> bbox]} {dict set shapes fixed $bbox}
+    }
+    return $shapes
+}
+
+proc generate {inst model args} {
+    global dev
+    set cell [magic::gencell_makecell sky130::$model {*}$args]
+    snap internal
+    set dev($inst,cell) $cell
+    set dev($inst,shapes) [cell_shapes $cell]
+    set shapes $dev($inst,shapes)
+    if {![dict exists $shapes fixed]} {dict set dev($inst,shapes) fixed [bounds $shapes]}
+}
+
+proc bounds {shapes} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    dict for {layer rects} $shapes {
+        if {$layer eq "fixed"} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+        }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# devices of the schematic, split as chosen above
+set schematic [read_schematic [file join $root spice amp.spice]]
+set roles [dict create]
+dict for {name params} $schematic {
+    set model [dict get $params model]
+    set count [expr {[dict exists $pieces $name] ? [dict get $pieces $name] : 1}]
+    if {[string match *fet* $model]} {
+        set nf [dict get $params nf]
+        set l [dict get $params l]
+        if {$nf % $count} {error "$name: nf $nf does not split into $count"}
+        set nf [expr {$nf / $count}]
+        set w [expr {round(double([dict get $params w]) / $count / $nf * 100.0) / 100.0}]
+        set options {viagb 100}
+        if {$l >= 0.26 || $nf == 1} {lappend options botc 0}
+        set names [expr {$count == 1 ? [list $name] : [list ${name}a ${name}b]}]
+        foreach inst $names {
+            generate $inst $model w $w l $l nf $nf {*}$options
+        }
+    } elseif {[string match *res* $model]} {
+        set w [dict get $params w]
+        set l [expr {round(double([dict get $params l]) / $count * 100.0) / 100.0}]
+        set width [string map {. p} [format %.2f $w]]
+        generate $name ${model}_$width l $l nx $count viagb 100
+    } else {
+        generate $name $model w [dict get $params w] l [dict get $params l]
+    }
+}
+
+# placement, lower left of the guard ring box
+proc fixed {inst} {
+    global dev
+    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
+    return [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
+                 [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
+}
+
+proc width {inst} {
+    global dev
+    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
+    return [expr {$x1 - $x0}]
+}
+
+proc height {inst} {
+    global dev
+    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
+    return [expr {$y1 - $y0}]
+}
+
+proc place {inst x y} {
+    global dev
+    lassign [dict get $dev($inst,shapes) fixed] x0 y0
+    set dev($inst,dx) [expr {$x - $x0}]
+    set dev($inst,dy) [expr {$y - $y0}]
+    box values $x $y $x $y
+    getcell $dev($inst,cell)
+    identify $inst
+}
+
+# shapes of a placed device in top coordinates
+proc shapes {inst layer} {
+    global dev
+    set result {}
+    if {![dict exists $dev($inst,shapes) $layer]} {return {}}
+    foreach r [dict get $dev($inst,shapes) $layer] {
+        lassign $r x0 y0 x1 y1
+        lappend result [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
+                             [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
+    }
+    return [lsort -integer -index 0 $result]
+}
+
+proc extent {inst} {
+    global dev
+    lassign [bounds $dev($inst,shapes)] x0 y0 x1 y1
+    return [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
+                 [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
+}
+
+# a row symmetric about x = 0: centre devices, then pairs outward
+proc row {base centre pairs} {
+    global gap
+    set total [expr {-$gap}]
+    foreach inst $centre {incr total [expr {[width $inst] + $gap}]}
+    set x [expr {-($total / 2)}]
+    foreach inst $centre {
+        place $inst $x $base
+        incr x [expr {[width $inst] + $gap}]
+    }
+    set left [expr {$total / 2}]
+    set right $left
+    if {$centre eq {}} {
+        set left [expr {-$gap / 2}]
+        set right $left
+    }
+    foreach pair $pairs {
+        lassign $pair west east
+        if {$west ne {}} {
+            set left [expr {$left + $gap + [width $west]}]
+            place $west [expr {-$left}] $base
+        }
+        if {$east ne {}} {
+            place $east [expr {$right + $gap}] $base
+            set right [expr {$right + $gap + [width $east]}]
+        }
+    }
+}
+
+proc row_height {insts} {
+    set h 0
+    foreach inst $insts {set h [expr {max($h, [height $inst])}]}
+    return $h
+}
+
+load amp -force
+box values 0 0 0 0
+
+# drawn shapes by layer and net, checked for spacing to other nets
+array set spacing {m1 28 m2 28 m3 60 m4 60}
+array set drawn {m1 {} m2 {} m3 {} m4 {}}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc shape {layer net x0 y0 x1 y1} {
+    global drawn spacing
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    set s $spacing($layer)
+    foreach item $drawn($layer) {
+        lassign $item other a b c d
+        if {$other eq $net} continue
+        if {$x0 < $c + $s && $a < $x1 + $s && $y0 < $d + $s && $b < $y1 + $s} {
+            error "$layer $net \[$x0 $y0 $x1 $y1\] too close to $other \[$a $b $c $d\]"
+        }
+    }
+    lappend drawn($layer) [list $net $x0 $y0 $x1 $y1]
+    paint_box $layer $x0 $y0 $x1 $y1
+}
+
+# via stacks centred on a point, dir tells which way the metal below runs
+proc via1 {net x y {dir v}} {
+    if {$dir eq "v"} {set ax 26; set ay 32} else {set ax 32; set ay 26}
+    shape m1 $net [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+    shape m2 $net [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
+proc via2 {net x y} {
+    shape m2 $net [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
+    shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+proc via3 {net x y} {
+    shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    shape m4 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+
+# horizontal m2 track and vertical m3 column, 0.4 um wide
+# a track takes a via from every column of its own net drawn before it
+set columns {}
+proc track {net y x0 x1} {
+    global columns
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    shape m2 $net [expr {$x0 - 40}] [expr {$y - 40}] [expr {$x1 + 40}] [expr {$y + 40}]
+    foreach item $columns {
+        lassign $item other x a b
+        if {$other ne $net || $x < $x0 - 3 || $x > $x1 + 3 || $y < $a || $y > $b} continue
+        paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    }
+}
+
+# a column drops a via on every m2 shape of its own net that it fully crosses
+proc column {net x y0 y1} {
+    global drawn columns
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    set hits {}
+    foreach item $drawn(m2) {
+        lassign $item other a b c d
+        if {$other ne $net || $d - $b < 74} continue
+        if {$x - 37 < $a || $x + 37 > $c} continue
+        set y [expr {($b + $d) / 2}]
+        if {$y < $y0 || $y > $y1} continue
+        if {[lsearch $hits $y] < 0} {lappend hits $y}
+    }
+    shape m3 $net [expr {$x - 40}] [expr {$y0 - 40}] [expr {$x + 40}] [expr {$y1 + 40}]
+    lappend columns [list $net $x $y0 $y1]
+    foreach y $hits {
+        paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    }
+}
+
+# x across a device, 0 at its inner edge and 1 at its outer edge
+proc xat {inst fraction} {
+    lassign [fixed $inst] x0 y0 x1 y1
+    if {$x1 <= 0} {set fraction [expr {1 - $fraction}]}
+    return [expr {int(round($x0 + $fraction * ($x1 - $x0)))}]
+}
+
+proc centre {rect} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+}
+
+# mos terminals: gate straps on m2, one m2 band for each set of alternate strips
+proc strips {inst} {
+    set result [shapes $inst ndiffc]
+    if {$result eq {}} {set result [shapes $inst pdiffc]}
+    return $result
+}
+
+proc mos {inst gate even odd {lower odd}} {
+    global dev
+    lassign [fixed $inst] fx0 fy0 fx1 fy1
+    set middle [expr {($fy0 + $fy1) / 2}]
+    set pads [shapes $inst polycont]
+    foreach half {top bottom} {
+        set row {}
+        foreach pad $pads {
+            lassign [centre $pad] x y
+            if {($half eq "top") == ($y > $middle)} {lappend row $pad}
+        }
+        if {$row eq {}} continue
+        lassign [centre [lindex $row 0]] xa y
+        lassign [centre [lindex $row end]] xb
+        shape m1 $gate [expr {$xa - 32}] [expr {$y - 26}] [expr {$xb + 32}] [expr {$y + 26}]
+        foreach pad $row {
+            lassign [centre $pad] x
+            via1 $gate $x $y h
+        }
+        shape m2 $gate [expr {min($xa - 40, $fx0 + 60)}] [expr {$y - 40}] \
+            [expr {max($xb + 40, $fx1 - 60)}] [expr {$y + 40}]
+    }
+    set list [strips $inst]
+    lassign [lindex $list 0] sx0 sy0 sx1 sy1
+    set height [expr {$sy1 - $sy0}]
+    if {$height < 200} {
+        # too short for two bands: each strip gets a stub towards its own side
+        set y [expr {($sy0 + $sy1) / 2}]
+        lassign [centre [lindex $list 0]] xa
+        lassign [centre [lindex $list 1]] xb
+        via1 $even $xa $y v
+        via1 $odd $xb $y v
+        shape m2 $even $fx0 [expr {$y - 32}] [expr {$xa + 32}] [expr {$y + 32}]
+        shape m2 $odd [expr {$xb - 32}] [expr {$y - 32}] $fx1 [expr {$y + 32}]
+        set dev($inst,even) $y
+        set dev($inst,odd) $y
+        set dev($inst,narrow) 1
+        return
+    }
+    foreach role {even odd} net [list $even $odd] {
+        set fraction [expr {$role eq $lower ? 0.28 : 0.72}]
+        set y [expr {int(round($sy0 + $fraction * $height))}]
+        set dev($inst,$role) $y
+        set index 0
+        foreach strip $list {
+            if {($index % 2 == 0) == ($role eq "even")} {
+                lassign [centre $strip] x
+                via1 $net $x $y v
+            }
+            incr index
+        }
+        shape m2 $net $fx0 [expr {$y - 42}] $fx1 [expr {$y + 42}]
+    }
+}
+
+# join a band to the guard ring on both sides, the ring sides are bare locali
+proc ring_via {net x y} {
+    paint_box mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    via1 $net $x $y v
+}
+
+proc tie {inst role net} {
+    global dev
+    lassign [fixed $inst] x0 y0 x1 y1
+    set narrow [info exists dev($inst,narrow)]
+    if {!$narrow || $role eq "even"} {ring_via $net $x0 $dev($inst,$role)}
+    if {!$narrow || $role eq "odd"} {ring_via $net $x1 $dev($inst,$role)}
+}
+
+# resistor heads, bottom and top of each segment from left to right
+proc heads {inst} {
+    set result {}
+    set list [shapes $inst xpolycontact]
+    set list [lsort -integer -index 1 $list]
+    set list [lsort -integer -index 0 $list]
+    foreach {bottom top} $list {lappend result [centre $bottom] [centre $top]}
+    return $result
+}
+
+# series chain: joins the segments with m1 and returns the two free heads
+proc chain {inst net} {
+    set list [heads $inst]
+    set count [expr {[llength $list] / 2}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set end [expr {$i % 2 == 0 ? 1 : 0}]
+        lassign [lindex $list [expr {2 * $i + $end}]] xa y
+        lassign [lindex $list [expr {2 * ($i + 1) + $end}]] xb
+        shape m1 $net.$i [expr {$xa - 40}] [expr {$y - 100}] [expr {$xb + 40}] [expr {$y + 100}]
+    }
+    set last [expr {($count - 1) % 2 == 0 ? 1 : 0}]
+    return [list [lindex $list 0] [lindex $list [expr {2 * ($count - 1) + $last}]]]
+}
+
+# a head brought up to m2
+proc head {net point} {
+    lassign $point x y
+    via1 $net $x $y v
+    shape m2 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+}
+
+# floorplan, bottom to top
+set rows {
+    bottom {{xcra xra xrb xcrb} {{xmbc3 xms1} {xmbc2 xms2} {xmr2 {}} {xmr1 {}} {xm19a xm19b}}}
+    bias   {{xrd xm0} {{xm9 xm10} {xm111 xm112} {xm14 xm15} {xmbp xmbc} {xmb xms3} {xm16 xrs3}}}
+    input  {{xm1a xm2a xm2b xm1b} {{xm61b xm62b} {xm61a xm62a} {xm51 xm52} {xr61 xr62}}}
+    load   {{xm17 xm12 xm12c xm13c xm13 xm18} {{xm71 xm72} {xm41 xm42} {xm31 xm32} {xm81 xm82}}}
+}
+set channel {bottom 1600 bias 1600 input 1600 load 1600}
+
+set base 0
+foreach {name spec} $rows {
+    lassign $spec centre pairs
+    set members [concat $centre {*}$pairs]
+    set members [lsearch -all -inline -not -exact $members {}]
+    set row($name,base) $base
+    set row($name,members) $members
+    row $base $centre $pairs
+    set row($name,top) [expr {$base + [row_height $members]}]
+    set base [expr {$row($name,top) + [dict get $channel $name]}]
+}
+
+# band to band across the gap between two neighbours, a left of b
+proc link {net a rolea b roleb} {
+    global dev
+    lassign [fixed $a] ax0 ay0 ax1
+    lassign [fixed $b] bx0
+    set ya $dev($a,$rolea)
+    set yb $dev($b,$roleb)
+    set x [expr {($ax1 + $bx0) / 2}]
+    shape m2 $net $ax1 [expr {$ya - 42}] [expr {$x + 40}] [expr {$ya + 42}]
+    shape m2 $net [expr {$x - 40}] [expr {min($ya, $yb) - 42}] [expr {$x + 40}] [expr {max($ya, $yb) + 42}]
+    shape m2 $net [expr {$x - 40}] [expr {$yb - 42}] $bx0 [expr {$yb + 42}]
+}
+
+# m1 from a head to the top side of its own guard ring
+proc to_ring {inst point net} {
+    lassign $point x y
+    lassign [fixed $inst] x0 y0 x1 y1
+    shape m1 $net [expr {$x - 40}] $y [expr {$x + 40}] [expr {$y1 + 23}]
+    paint_box mcon [expr {$x - 17}] [expr {$y1 - 17}] [expr {$x + 17}] [expr {$y1 + 17}]
+}
+
+# plates of a mim: the top plate is its contact on m4, the bottom plate m3 with an m4 strip
+proc plates {inst top bottom} {
+    global drawn dev
+    set dev($inst,top) [bounds [dict create mimcapcontact [shapes $inst mimcapcontact]]]
+    lappend drawn(m4) [list $top {*}$dev($inst,top)]
+    foreach r [shapes $inst metal4] {
+        if {[lindex $r 0] > [lindex $dev($inst,top) 2] + 100} {lappend drawn(m4) [list $bottom {*}$r]}
+    }
+    set dev($inst,bottom) [bounds [dict create metal3 [shapes $inst metal3]]]
+    lappend drawn(m3) [list $bottom {*}$dev($inst,bottom)]
+}
+
+# track k of the channel above a row
+proc y {name k} {
+    global row
+    return [expr {$row($name,top) + 120 + 120 * $k}]
+}
+
+proc top {inst} {lindex [fixed $inst] 3}
+proc bottom {inst} {lindex [fixed $inst] 1}
+proc middle {inst} {expr {([lindex [fixed $inst] 1] + [lindex [fixed $inst] 3]) / 2}}
+
+# terminals: gate, even strips, odd strips
+mos xm0 ibias vss tail
+tie xm0 even vss
+foreach inst {xm1a xm1b} {mos $inst inp tail b1}
+foreach inst {xm2a xm2b} {mos $inst inn tail b2}
+foreach inst {xmb xmbp xmbc xm16 xm111 xm112} net {ibias vbp vbc cmtail3 cmtail1 cmtail2} {
+    mos $inst ibias vss $net
+    tie $inst even vss
+}
+mos xms3 vsink sinks vsink
+mos xm9 sense cmtail1 steer
+mos xm10 vcm cmtail2 steerref
+mos xm14 sense cmtail3 cmmir
+mos xm15 vcm cmtail3 cmint
+foreach inst {xm17 xm18 xm12 xm13 xm19a xm19b xmr1 xms1 xmbc2} gate {cmmir cmmir steer steerref cmint cmint vbp vbp vbc} \
+        net {cmmir cmint steerb refb steer steer repb sinkb biasx} {
+    mos $inst $gate vdd $net
+    tie $inst even vdd
+}
+mos xm12c vbc steerb steer
+mos xm13c vbc refb steerref
+mos xmr2 vbc repb vbp
+mos xmbc3 vbc biasx vbc
+mos xms2 vbc sinkb vsink
+foreach {a b net rolea roleb} {
+    xmr1 xmr2 repb odd even   xmbc2 xmbc3 biasx odd even   xms1 xms2 sinkb odd even
+    xm12 xm12c steerb odd even   xm13c xm13 refb even odd
+} {link $net $a $rolea $b $roleb}
+# wells and supply rails
+proc union {insts} {
+    set box [extent [lindex $insts 0]]
+    foreach inst $insts {
+        lassign $box x0 y0 x1 y1
+        lassign [extent $inst] a b c d
+        set box [list [expr {min($x0, $a)}] [expr {min($y0, $b)}] [expr {max($x1, $c)}] [expr {max($y1, $d)}]]
+    }
+    return $box
+}
+
+set pmos_groups {{xm19a xmr1 xmr2 xmbc2 xmbc3} {xms1 xms2 xm19b}}
+lappend pmos_groups $row(load,members)
+foreach group $pmos_groups {paint_box nwell {*}[union $group]}
+
+proc span {insts} {
+    set x0 1e9
+    set x1 -1e9
+    foreach inst $insts {
+        lassign [fixed $inst] a b c
+        set x0 [expr {min($x0, $a)}]
+        set x1 [expr {max($x1, $c)}]
+    }
+    return [list $x0 $x1]
+}
+
+proc rail {net x0 x1 base} {
+    shape m1 $net $x0 [expr {$base - $::rail}] $x1 [expr {$base + 23}]
+    return [expr {$base - $::rail / 2}]
+}
+
+# compensation capacitors over the cascodes, inner edges lined up
+set base [expr {$row(load,top) + [dict get $channel load]}]
+place xcc1 [expr {[lindex [fixed xm71] 2] - [width xcc1]}] $base
+place xcc2 [lindex [fixed xm72] 0] $base
+plates xcc1 b1 outp
+plates xcc2 b2 outn
+plates xcra sense senp
+plates xcrb sense senn
+
+# both halves of the core, the right one mirrored
+proc half {map} {
+    global mirror dev
+    foreach {key value} $map {set $key $value}
+
+    mos $m81 vbp vdd $out
+    mos $m31 vbp vdd $b
+    mos $m41 steer vdd $b
+    mos $m71 vbc $b $a
+    mos $m61a vsink $s $a
+    mos $m61b vsink $s $a
+    mos $m51 $a vss $out
+    foreach inst [list $m81 $m31 $m41] {tie $inst even vdd}
+    tie $m51 even vss
+
+    # node a: one column from the inner sink to the cascode, a track for the rest
+    set xa [xat $m61b 0.163]
+    column $a $xa [bottom $m61b] [top $m71]
+    track $a [y input 0] [xat $m51 0.15] $xa
+    column $a [xat $m51 0.15] [y input 0] [middle $m51]
+    column $a [xat $m61a 0.13] [bottom $m61a] [y input 0]
+
+    # node b: loads down to the channel, cascode source up to the capacitor
+    set xb [xat $m71 0.185]
+    set yb [y input $bk]
+    track $b $yb [xat $m31 0.2] [expr {$mirror ? -[um 12.2] : [um 12.2]}]
+    column $b [xat $m31 0.2] $yb [top $m31]
+    column $b [xat $m41 0.5] $yb [top $m41]
+    column $b $xb $yb [y load 1]
+    via3 $b $xb [y load 1]
+    lassign $dev($cc,top) px0 py0 px1 py1
+    shape m4 $b [expr {$xb - 40}] [y load 1] [expr {$xb + 40}] [expr {$py0 + 100}]
+
+    # output: second stage drain straight up to its load, then to the bottom plate
+    set xo [xat $m51 0.5]
+    column $out $xo [bottom $m51] [y load 0]
+    lassign $dev($cc,bottom) qx0 qy0 qx1 qy1
+    set xq [expr {$mirror ? $qx1 - 60 - [um 1.46] : $qx0 + 60}]
+    track $out [y load 0] $xo $xq
+    column $out $xq [y load 0] [expr {$qy0 + 100}]
+
+    # sink degeneration
+    set ends [chain $r $s]
+    head $s [lindex $ends 0]
+    set ring [lindex $ends 1]
+    to_ring $r $ring vss
+    set xr [lindex [lindex $ends 0] 0]
+    track $s [y bias 0] $xr [xat $m61b 0.247]
+    column $s $xr [y bias 0] [lindex [lindex $ends 0] 1]
+    column $s [xat $m61a 0.21] [y bias 0] [top $m61a]
+    column $s [xat $m61b 0.247] [y bias 0] [top $m61b]
+
+    # gates
+    column vsink [xat $m61a 0.3] [y bias 1] [top $m61a]
+    column vsink [xat $m61b 0.33] [y bias 1] [top $m61b]
+    column vbp [xat $m31 0.8] [y input 5] [top $m31]
+    column vbp [xat $m81 0.15] [y input 5] [top $m81]
+    column steer [xat $m41 0.86] [y input 7] [top $m41]
+    column vbc [xat $m71 0.857] [y input 6] [top $m71]
+}
+
+set mirror 0
+half {m81 xm81 m31 xm31 m41 xm41 m71 xm71 m61a xm61a m61b xm61b m51 xm51 r xr61 cc xcc1
+      a a1 b b1 bk 1 s s61 out outp}
+set mirror 1
+half {m81 xm82 m31 xm32 m41 xm42 m71 xm72 m61a xm62a m61b xm62b m51 xm52 r xr62 cc xcc2
+      a a2 b b2 bk 2 s s62 out outn}
+set mirror 0
+
+# input pair, abba: drains up to node b, gates to the input tracks, sources down to the tail
+foreach inst {xm1a xm2a xm2b xm1b} b {b1 b2 b2 b1} k {1 2 2 1} g {inp inn inn inp} kg {3 4 4 3} {
+    column $b [xat $inst 0.15] [bottom $inst] [y input $k]
+    column $g [xat $inst 0.3] [middle $inst] [y input $kg]
+    column tail [xat $inst 0.85] [y bias 0] [top $inst]
+}
+track inp [y input 3] [xat xm1a 0.3] [xat xm1b 0.3]
+track inn [y input 4] [xat xm2a 0.3] [xat xm2b 0.3]
+track tail [y bias 0] [xat xm1a 0.85] [xat xm1b 0.85]
+column tail 0 [bottom xm0] [y bias 0]
+column ibias [um -5.5] [middle xm0] [y bias 2]
+
+# bias row, gates up to the ibias track
+track ibias [y bias 2] [xat xm16 0.7] [xat xmbc 0.85]
+foreach inst {xm16 xmb xmbp xm111 xm112 xmbc} fraction {0.7 0.5 0.85 0.55 0.55 0.85} {
+    column ibias [xat $inst $fraction] [bottom $inst] [y bias 2]
+}
+
+# cmfb pairs and tails
+track sense [y bottom 0] [xat xm14 0.18] [xat xcrb 0.5]
+track cmtail1 [y bottom 1] [xat xm111 0.21] [xat xrd 0.5]
+track cmtail3 [y bottom 2] [xat xm16 0.25] [xat xm15 0.15]
+track cmtail2 [y bias 4] [xat xrd 0.5] [xat xm112 0.21]
+track vcm [y bias 3] [xat xm10 0.81] [xat xm15 0.85]
+foreach inst {xm9 xm14} fraction {0.2 0.18} {
+    column sense [xat $inst $fraction] [y bottom 0] [top $inst]
+}
+foreach inst {xm10 xm15} fraction {0.81 0.85} {
+    column vcm [xat $inst $fraction] [middle $inst] [y bias 3]
+}
+column cmtail1 [xat xm9 0.8] [y bottom 1] [top xm9]
+column cmtail1 [xat xm111 0.21] [y bottom 1] [top xm111]
+column cmtail2 [xat xm10 0.2] [bottom xm10] [y bias 4]
+column cmtail2 [xat xm112 0.21] [bottom xm112] [y bias 4]
+column cmtail3 [xat xm14 0.82] [y bottom 2] [top xm14]
+column cmtail3 [xat xm15 0.15] [y bottom 2] [top xm15]
+column cmtail3 [xat xm16 0.25] [y bottom 2] [top xm16]
+lassign [chain xrd cmtail] low high
+head cmtail1 $low
+head cmtail2 $high
+column cmtail1 [lindex $low 0] [y bottom 1] [lindex $low 1]
+column cmtail2 [lindex $high 0] [lindex $high 1] [y bias 4]
+
+# sink bias, the diode and its resistor
+lassign [chain xrs3 sinks] low high
+head sinks $low
+to_ring xrs3 $high vss
+track sinks [y bottom 1] [xat xms3 0.7] [lindex $low 0]
+column sinks [xat xms3 0.7] [y bottom 1] [top xms3]
+column sinks [lindex $low 0] [y bottom 1] [lindex $low 1]
+track vsink [y bias 1] [xat xm61a 0.3] [xat xm62a 0.3]
+column vsink [xat xms3 0.33] [bottom xms2] [y bias 1]
+
+# long bias nets: one column through the rows from each source
+track vbp [y bottom 3] [xat xmr1 0.5] [xat xms1 0.5]
+track vbc [y bottom 4] [xat xmr2 0.25] [xat xms2 0.17]
+track steer [y bottom 5] [xat xm19a 0.5] [xat xm19b 0.5]
+track cmint [y bottom 6] [xat xm19a 0.4] [xat xm19b 0.4]
+track vbp [y input 5] [xat xm81 0.15] [xat xm82 0.15]
+track vbc [y input 6] [xat xm71 0.857] [expr {max([xat xm72 0.857], [xat xmbc 0.5])}]
+track steer [y input 7] [xat xm41 0.86] [xat xm42 0.86]
+column vbp [xat xmbp 0.5] [y bottom 3] [y input 5]
+column vbc [xat xmbc 0.5] [y bottom 4] [y input 6]
+column steer [xat xm9 0.5] [y bottom 5] [y input 7]
+column cmmir [xat xm14 0.5] [bottom xm14] [y input 8]
+column cmint [xat xm15 0.5] [y bottom 6] [y input 9]
+column steerref [xat xm10 0.5] [bottom xm10] [y input 10]
+
+# bottom row pmos
+foreach inst {xmr1 xms1} {column vbp [xat $inst 0.5] [bottom $inst] [y bottom 3]}
+column vbp [xat xmr2 0.75] [bottom xmr2] [y bottom 3]
+foreach inst {xmr2 xmbc2 xmbc3 xms2} fraction {0.25 0.5 0.5 0.17} {
+    column vbc [xat $inst $fraction] [bottom $inst] [y bottom 4]
+}
+foreach inst {xm19a xm19b} {
+    column steer [xat $inst 0.5] [bottom $inst] [y bottom 5]
+    column cmint [xat $inst 0.4] [bottom $inst] [y bottom 6]
+}
+
+# common-mode sense: both strings meet in the middle, capacitors beside them
+foreach inst {xra xrb} outer {senp senn} {
+    lassign [chain $inst $outer] first last
+    if {$inst eq "xra"} {lassign [list $first $last] far near} else {lassign [list $last $first] far near}
+    head sense $near
+    column sense [lindex $near 0] [lindex $near 1] [y bottom 0]
+    head $outer $far
+    via2 $outer {*}$far
+    set cap [expr {$inst eq "xra" ? "xcra" : "xcrb"}]
+    lassign $dev($cap,bottom) x0 y0 x1 y1
+    lassign $far xf yf
+    if {$xf > $x1} {shape m3 $outer [expr {$x1 - 100}] [expr {$yf - 40}] $xf [expr {$yf + 40}]} \
+    else {shape m3 $outer $xf [expr {$yf - 40}] [expr {$x0 + 100}] [expr {$yf + 40}]}
+    lassign $dev($cap,top) x0 y0 x1 y1
+    set xc [expr {($x0 + $x1) / 2}]
+    set yc [expr {$y1 + 400}]
+    shape m4 sense [expr {$xc - 40}] [expr {$y1 - 100}] [expr {$xc + 40}] [expr {$yc + 40}]
+    via3 sense $xc $yc
+    column sense $xc $yc [y bottom 0]
+}
+
+# centre of the load row: cmfb mirror and steer diodes
+track cmmir [y input 8] [xat xm14 0.5] [xat xm18 0.25]
+track cmint [y input 9] [xat xm18 0.7] [xat xm15 0.5]
+track steerref [y input 10] [xat xm13c 0.75] [xat xm10 0.5]
+track steer [y input 7] [xat xm9 0.5] [xat xm12c 0.75]
+column cmmir [xat xm17 0.5] [y input 8] [top xm17]
+column cmmir [xat xm18 0.25] [y input 8] [top xm18]
+column cmint [xat xm18 0.7] [y input 9] [top xm18]
+column steer [xat xm12 0.5] [y input 7] [top xm12]
+column steer [xat xm12c 0.75] [y input 7] [top xm12c]
+column steerref [xat xm13 0.5] [y input 10] [top xm13]
+column steerref [xat xm13c 0.75] [y input 10] [top xm13c]
+foreach inst {xm12c xm13c} {column vbc [xat $inst 0.3] [y input 6] [top $inst]}
+
+# supplies: a trunk pair on each side, m1 rails under the rows
+set all {}
+foreach name {bottom bias input load} {set all [concat $all $row($name,members)]}
+lassign [span $all] west east
+set trunks [list vss [expr {$west - 300}] vdd [expr {$west - 600}] vss [expr {$east + 300}] vdd [expr {$east + 600}]]
+set joints {}
+foreach {name net} {load vdd input vss bias vss} {
+    set y [rail $net [expr {$west - 700}] [expr {$east + 700}] $row($name,base)]
+    lappend joints $net $y
+}
+set y [rail vdd [expr {$west - 700}] [lindex [span {xmbc3}] 1] $row(bottom,base)]
+rail vdd [lindex [span {xms1}] 0] [expr {$east + 700}] $row(bottom,base)
+lappend joints vdd $y
+lassign [span {xra xrb}] x0 x1
+rail vss $x0 $x1 $row(bottom,base)
+set low [expr {$row(bottom,base) - $rail}]
+set high [expr {$row(load,base) + 23}]
+foreach {net x} $trunks {
+    shape m3 $net [expr {$x - 100}] $low [expr {$x + 100}] $high
+    foreach {joint y} $joints {
+        if {$joint ne $net} continue
+        foreach dx {-50 50} {
+            via1 $net [expr {$x + $dx}] $y h
+            via2 $net [expr {$x + $dx}] $y
+        }
+        shape m2 $net [expr {$x - 87}] [expr {$y - 37}] [expr {$x + 87}] [expr {$y + 37}]
+    }
+}
+
+# resistor rings of the sense strings join the bias row rail
+foreach inst {xra xrb} {
+    lassign [fixed $inst] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2}]
+    paint_box mcon [expr {$x - 17}] [expr {$y1 - 17}] [expr {$x + 17}] [expr {$y1 + 17}]
+    shape m1 vss [expr {$x - 100}] [expr {$y1 - 23}] [expr {$x + 100}] $row(bias,base)
+}
+
+# ports
+proc pin {name layer index x y} {
+    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $name c $layer
+    port make $index
+}
+pin inp metal2 1 [xat xm1a 0.3] [y input 3]
+pin inn metal2 2 [xat xm2a 0.3] [y input 4]
+pin outp metal2 3 [xat xm51 0.5] [y load 0]
+pin outn metal2 4 [xat xm52 0.5] [y load 0]
+foreach cap {xcra xcrb} net {senp senn} index {5 6} {
+    lassign $dev($cap,bottom) x0 y0 x1 y1
+    shape m3 $net [expr {$x0 + 100}] [expr {$y0 + 100}] [expr {$x0 + 300}] [expr {$y0 + 300}]
+    pin $net metal3 $index [expr {$x0 + 200}] [expr {$y0 + 200}]
+}
+pin vcm metal2 7 [xat xm10 0.81] [y bias 3]
+pin ibias metal2 8 [xat xm16 0.7] [y bias 2]
+pin vdd metal3 9 [lindex $trunks 3] [expr {$high - 100}]
+pin vss metal3 10 [lindex $trunks 1] [expr {$high - 100}]
+
+select top cell
+gds write [file join $build amp.gds]
+quit -noprompt
