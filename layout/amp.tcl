@@ -91,7 +91,7 @@ dict for {name params} $schematic {
         if {$nf % $count} {error "$name: nf $nf does not split into $count"}
         set nf [expr {$nf / $count}]
         set w [expr {round(double([dict get $params w]) / $count / $nf * 100.0) / 100.0}]
-        set options {viagb 100}
+        set options {viagb 100 viadrn -50 viasrc +50}
         if {$l >= 0.26 || $nf == 1} {lappend options botc 0}
         set names [expr {$count == 1 ? [list $name] : [list ${name}a ${name}b]}]
         foreach inst $names {
@@ -293,7 +293,7 @@ proc strips {inst} {
     return $result
 }
 
-proc mos {inst gate even odd {lower odd}} {
+proc mos {inst gate even odd} {
     global dev
     lassign [fixed $inst] fx0 fy0 fx1 fy1
     set middle [expr {($fy0 + $fy1) / 2}]
@@ -333,7 +333,7 @@ proc mos {inst gate even odd {lower odd}} {
         return
     }
     foreach role {even odd} net [list $even $odd] {
-        set fraction [expr {$role eq $lower ? 0.28 : 0.72}]
+        set fraction [expr {$role eq "even" ? 0.75 : 0.25}]
         set y [expr {int(round($sy0 + $fraction * $height))}]
         set dev($inst,$role) $y
         set index 0
@@ -400,7 +400,8 @@ set rows {
     input  {{xm1a xm2a xm2b xm1b} {{xm61b xm62b} {xm61a xm62a} {xm51 xm52} {xr61 xr62}}}
     load   {{xm17 xm12 xm12c xm13c xm13 xm18} {{xm71 xm72} {xm41 xm42} {xm31 xm32} {xm81 xm82}}}
 }
-set channel {bottom 1600 bias 1600 input 1600 load 1600}
+# channel heights: tracks at a 0.6 um pitch, and the capacitors 1.34 um clear of other metal3
+set channel {bottom 1000 bias 800 input 1480 load 640}
 
 set base 0
 foreach {name spec} $rows {
