@@ -204,18 +204,25 @@ proc paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc shape {layer net x0 y0 x1 y1} {
+# strict: pieces of its own net must touch it or keep the spacing too
+proc clash {layer net x0 y0 x1 y1 {strict 0}} {
     global drawn spacing
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
     set s $spacing($layer)
     foreach item $drawn($layer) {
         lassign $item other a b c d
-        if {$other eq $net} continue
-        if {$x0 < $c + $s && $a < $x1 + $s && $y0 < $d + $s && $b < $y1 + $s} {
-            error "$layer $net \[$x0 $y0 $x1 $y1\] too close to $other \[$a $b $c $d\]"
-        }
+        if {!($x0 < $c + $s && $a < $x1 + $s && $y0 < $d + $s && $b < $y1 + $s)} continue
+        if {$other ne $net} {return $item}
+        if {$strict && !($x0 <= $c && $a <= $x1 && $y0 <= $d && $b <= $y1)} {return $item}
     }
+    return {}
+}
+
+proc shape {layer net x0 y0 x1 y1 {strict 0}} {
+    global drawn
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    set item [clash $layer $net $x0 $y0 $x1 $y1 $strict]
+    if {$item ne {}} {error "$layer $net \[$x0 $y0 $x1 $y1\] too close to $item"}
     lappend drawn($layer) [list $net $x0 $y0 $x1 $y1]
     paint_box $layer $x0 $y0 $x1 $y1
 }
@@ -228,50 +235,95 @@ proc via1 {net x y {dir v}} {
     paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
 
+set anchors {}
+proc anchor {net x y} {lappend ::anchors [list $net $x $y]}
+
+# a via2 where a column meets m2, left out next to one of its own net that already joins them
+proc drop {net x y} {
+    foreach item $::anchors {
+        lassign $item other ax ay
+        if {$other eq $net && abs($ax - $x) < 90 && abs($ay - $y) < 90} return
+    }
+    paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    anchor $net $x $y
+}
+
 proc via2 {net x y} {
+    anchor $net $x $y
     shape m2 $net [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
     shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
     paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
 proc via3 {net x y} {
+    anchor $net $x $y
     shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
     shape m4 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
     paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
 }
 
 # horizontal m2 track and vertical m3 column, 0.4 um wide
-# a track takes a via from every column of its own net drawn before it
+# a track takes a via from every column of its own net drawn before it, and reaches
+# the place a column was moved to
 set columns {}
+set tracks {}
 proc track {net y x0 x1} {
-    global columns
+    global columns tracks
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    shape m2 $net [expr {$x0 - 40}] [expr {$y - 40}] [expr {$x1 + 40}] [expr {$y + 40}]
+    set vias {}
     foreach item $columns {
-        lassign $item other x a b
-        if {$other ne $net || $x < $x0 - 3 || $x > $x1 + 3 || $y < $a || $y > $b} continue
-        paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+        lassign $item other wanted x a b
+        if {$other ne $net || $wanted < $x0 - 3 || $wanted > $x1 + 3 || $y < $a || $y > $b} continue
+        set x0 [expr {min($x0, $x)}]
+        set x1 [expr {max($x1, $x)}]
+        lappend vias $x
     }
+    shape m2 $net [expr {$x0 - 40}] [expr {$y - 40}] [expr {$x1 + 40}] [expr {$y + 40}]
+    lappend tracks [list $net $y $x0 $x1]
+    foreach x $vias {drop $net $x $y}
 }
 
-# a column drops a via on every m2 shape of its own net that it fully crosses
-proc column {net x y0 y1} {
-    global drawn columns
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    set hits {}
+proc reach {net y args} {
+    track $net $y [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
+}
+
+# a column drops a via on every m2 shape of its own net that it fully crosses. When the
+# wanted place is taken on m3, it moves to the nearest free place that crosses the same shapes,
+# so that a resize does not need new fractions.
+proc hits {net x y0 y1} {
+    global drawn
+    set result {}
     foreach item $drawn(m2) {
         lassign $item other a b c d
         if {$other ne $net || $d - $b < 74} continue
         if {$x - 37 < $a || $x + 37 > $c} continue
         set y [expr {($b + $d) / 2}]
         if {$y < $y0 || $y > $y1} continue
-        if {[lsearch $hits $y] < 0} {lappend hits $y}
+        if {[lsearch $result $y] < 0} {lappend result $y}
     }
-    shape m3 $net [expr {$x - 40}] [expr {$y0 - 40}] [expr {$x + 40}] [expr {$y1 + 40}]
-    lappend columns [list $net $x $y0 $y1]
-    foreach y $hits {
-        paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    return [lsort -integer $result]
+}
+
+proc column {net x y0 y1} {
+    global columns
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    set wanted $x
+    set need [hits $net $x $y0 $y1]
+    set found {}
+    for {set step 0} {$step <= 600 && $found eq {}} {incr step 10} {
+        foreach x [list [expr {$wanted - $step}] [expr {$wanted + $step}]] {
+            if {[hits $net $x $y0 $y1] ne $need} continue
+            if {[clash m3 $net [expr {$x - 40}] [expr {$y0 - 40}] [expr {$x + 40}] [expr {$y1 + 40}] 1] eq {}} {
+                set found $x
+                break
+            }
+        }
     }
+    if {$found ne {}} {set x $found} else {set x $wanted}
+    shape m3 $net [expr {$x - 40}] [expr {$y0 - 40}] [expr {$x + 40}] [expr {$y1 + 40}] 1
+    lappend columns [list $net $wanted $x $y0 $y1]
+    foreach y $need {drop $net $x $y}
+    return $x
 }
 
 # x across a device, 0 at its inner edge and 1 at its outer edge
@@ -401,7 +453,7 @@ set rows {
     load   {{xm17 xm12 xm12c xm13c xm13 xm18} {{xm71 xm72} {xm41 xm42} {xm31 xm32} {xm81 xm82}}}
 }
 # channel heights: tracks at a 0.6 um pitch, and the capacitors 1.34 um clear of other metal3
-set channel {bottom 1000 bias 800 input 1480 load 640}
+set channel {bottom 1100 bias 880 input 1480 load 640}
 
 set base 0
 foreach {name spec} $rows {
@@ -455,6 +507,10 @@ proc y {name k} {
 }
 
 proc top {inst} {lindex [fixed $inst] 3}
+proc inside {inst x} {
+    lassign [fixed $inst] x0 y0 x1 y1
+    expr {$x - 100 > $x0 && $x + 100 < $x1}
+}
 proc bottom {inst} {lindex [fixed $inst] 1}
 proc middle {inst} {expr {([lindex [fixed $inst] 1] + [lindex [fixed $inst] 3]) / 2}}
 
@@ -541,17 +597,22 @@ proc half {map} {
     foreach inst [list $m81 $m31 $m41] {tie $inst even vdd}
     tie $m51 even vss
 
-    # node a: one column from the inner sink to the cascode, a track for the rest
+    # node a: one column from the inner sink to the cascode where they overlap, a track for the rest
     set xa [xat $m61b 0.163]
-    column $a $xa [bottom $m61b] [top $m71]
-    track $a [y input 0] [xat $m51 0.15] $xa
-    column $a [xat $m51 0.15] [y input 0] [middle $m51]
-    column $a [xat $m61a 0.13] [bottom $m61a] [y input 0]
+    if {[inside $m71 $xa]} {
+        set xc [column $a $xa [bottom $m61b] [top $m71]]
+    } else {
+        set xa [column $a $xa [bottom $m61b] [y input 0]]
+        set xc [column $a [xat $m71 0.42] [y input 0] [top $m71]]
+    }
+    set xg [column $a [xat $m51 0.15] [y input 0] [middle $m51]]
+    set xs [column $a [xat $m61a 0.13] [bottom $m61a] [y input 0]]
+    reach $a [y input 0] $xa $xc $xg $xs
 
     # node b: loads down to the channel, cascode source up to the capacitor
     set xb [xat $m71 0.185]
     set yb [y input $bk]
-    track $b $yb [xat $m31 0.2] [expr {$mirror ? -[um 12.2] : [um 12.2]}]
+    track $b $yb [xat $m31 0.2] [xat $far 0.15]
     column $b [xat $m31 0.2] $yb [top $m31]
     column $b [xat $m41 0.5] $yb [top $m41]
     column $b $xb $yb [y load 1]
@@ -559,13 +620,15 @@ proc half {map} {
     lassign $dev($cc,top) px0 py0 px1 py1
     shape m4 $b [expr {$xb - 40}] [y load 1] [expr {$xb + 40}] [expr {$py0 + 100}]
 
-    # output: second stage drain straight up to its load, then to the bottom plate
-    set xo [xat $m51 0.5]
-    column $out $xo [bottom $m51] [y load 0]
+    # output: second stage drain up through its load where they overlap, then to the bottom plate
+    set xo [column $out [xat $m51 0.5] [bottom $m51] [y load 0]]
+    set xl $xo
+    if {![inside $m81 $xo]} {set xl [column $out [xat $m81 0.5] [bottom $m81] [y load 0]]}
     lassign $dev($cc,bottom) qx0 qy0 qx1 qy1
     set xq [expr {$mirror ? $qx1 - 60 - [um 1.46] : $qx0 + 60}]
-    track $out [y load 0] $xo $xq
-    column $out $xq [y load 0] [expr {$qy0 + 100}]
+    set xq [column $out $xq [y load 0] [expr {$qy0 + 100}]]
+    anchor $out $xq [expr {$qy0 + 100}]
+    reach $out [y load 0] $xo $xl $xq
 
     # sink degeneration
     set ends [chain $r $s]
@@ -573,14 +636,14 @@ proc half {map} {
     set ring [lindex $ends 1]
     to_ring $r $ring vss
     set xr [lindex [lindex $ends 0] 0]
-    track $s [y bias 0] $xr [xat $m61b 0.247]
-    column $s $xr [y bias 0] [lindex [lindex $ends 0] 1]
-    column $s [xat $m61a 0.21] [y bias 0] [top $m61a]
-    column $s [xat $m61b 0.247] [y bias 0] [top $m61b]
+    track $s [y bias 4] $xr [xat $m61b 0.247]
+    column $s $xr [y bias 4] [lindex [lindex $ends 0] 1]
+    column $s [xat $m61a 0.21] [y bias 4] [top $m61a]
+    column $s [xat $m61b 0.247] [y bias 4] [top $m61b]
 
     # gates
-    column vsink [xat $m61a 0.3] [y bias 1] [top $m61a]
-    column vsink [xat $m61b 0.33] [y bias 1] [top $m61b]
+    column vsink [xat $m61a 0.3] [y bias 5] [top $m61a]
+    column vsink [xat $m61b 0.33] [y bias 5] [top $m61b]
     column vbp [xat $m31 0.8] [y input 5] [top $m31]
     column vbp [xat $m81 0.15] [y input 5] [top $m81]
     column steer [xat $m41 0.86] [y input 7] [top $m41]
@@ -589,89 +652,98 @@ proc half {map} {
 
 set mirror 0
 half {m81 xm81 m31 xm31 m41 xm41 m71 xm71 m61a xm61a m61b xm61b m51 xm51 r xr61 cc xcc1
-      a a1 b b1 bk 1 s s61 out outp}
+      a a1 b b1 bk 1 far xm1b s s61 out outp}
 set mirror 1
 half {m81 xm82 m31 xm32 m41 xm42 m71 xm72 m61a xm62a m61b xm62b m51 xm52 r xr62 cc xcc2
-      a a2 b b2 bk 2 s s62 out outn}
+      a a2 b b2 bk 2 far xm2a s s62 out outn}
 set mirror 0
 
 # input pair, abba: drains up to node b, gates to the input tracks, sources down to the tail
 foreach inst {xm1a xm2a xm2b xm1b} b {b1 b2 b2 b1} k {1 2 2 1} g {inp inn inn inp} kg {3 4 4 3} {
     column $b [xat $inst 0.15] [bottom $inst] [y input $k]
     column $g [xat $inst 0.3] [middle $inst] [y input $kg]
-    column tail [xat $inst 0.85] [y bias 0] [top $inst]
+    column tail [xat $inst 0.85] [y bias 4] [top $inst]
 }
 track inp [y input 3] [xat xm1a 0.3] [xat xm1b 0.3]
 track inn [y input 4] [xat xm2a 0.3] [xat xm2b 0.3]
-track tail [y bias 0] [xat xm1a 0.85] [xat xm1b 0.85]
-column tail 0 [bottom xm0] [y bias 0]
-column ibias [um -5.5] [middle xm0] [y bias 2]
+track tail [y bias 4] [xat xm1a 0.85] [xat xm1b 0.85]
+column tail 0 [bottom xm0] [y bias 4]
+column ibias [xat xm0 0.18] [middle xm0] [y bias 0]
 
 # bias row, gates up to the ibias track
-track ibias [y bias 2] [xat xm16 0.7] [xat xmbc 0.85]
+track ibias [y bias 0] [xat xm16 0.7] [xat xmbc 0.85]
 foreach inst {xm16 xmb xmbp xm111 xm112 xmbc} fraction {0.7 0.5 0.85 0.55 0.55 0.85} {
-    column ibias [xat $inst $fraction] [bottom $inst] [y bias 2]
+    column ibias [xat $inst $fraction] [bottom $inst] [y bias 0]
 }
 
 # cmfb pairs and tails
-track sense [y bottom 0] [xat xm14 0.18] [xat xcrb 0.5]
-track cmtail1 [y bottom 1] [xat xm111 0.21] [xat xrd 0.5]
-track cmtail3 [y bottom 2] [xat xm16 0.25] [xat xm15 0.15]
-track cmtail2 [y bias 4] [xat xrd 0.5] [xat xm112 0.21]
-track vcm [y bias 3] [xat xm10 0.81] [xat xm15 0.85]
+reach sense [y bottom 0] [xat xm14 0.18] [xat xm9 0.2] [xat xcra 0.5] [xat xcrb 0.5]
+track cmtail1 [y bottom 6] [xat xm111 0.21] [xat xrd 0.5]
+track cmtail3 [y bottom 7] [xat xm16 0.25] [xat xm15 0.15]
+track cmtail2 [y bias 2] [xat xrd 0.5] [xat xm112 0.21]
+track vcm [y bias 1] [xat xm10 0.81] [xat xm15 0.85]
 foreach inst {xm9 xm14} fraction {0.2 0.18} {
     column sense [xat $inst $fraction] [y bottom 0] [top $inst]
 }
 foreach inst {xm10 xm15} fraction {0.81 0.85} {
-    column vcm [xat $inst $fraction] [middle $inst] [y bias 3]
+    column vcm [xat $inst $fraction] [middle $inst] [y bias 1]
 }
-column cmtail1 [xat xm9 0.8] [y bottom 1] [top xm9]
-column cmtail1 [xat xm111 0.21] [y bottom 1] [top xm111]
-column cmtail2 [xat xm10 0.2] [bottom xm10] [y bias 4]
-column cmtail2 [xat xm112 0.21] [bottom xm112] [y bias 4]
-column cmtail3 [xat xm14 0.82] [y bottom 2] [top xm14]
-column cmtail3 [xat xm15 0.15] [y bottom 2] [top xm15]
-column cmtail3 [xat xm16 0.25] [y bottom 2] [top xm16]
+column cmtail1 [xat xm9 0.8] [y bottom 6] [top xm9]
+column cmtail1 [xat xm111 0.21] [y bottom 6] [top xm111]
+column cmtail2 [xat xm10 0.2] [bottom xm10] [y bias 2]
+column cmtail2 [xat xm112 0.21] [bottom xm112] [y bias 2]
+column cmtail3 [xat xm14 0.82] [y bottom 7] [top xm14]
+column cmtail3 [xat xm15 0.15] [y bottom 7] [top xm15]
+column cmtail3 [xat xm16 0.25] [y bottom 7] [top xm16]
 lassign [chain xrd cmtail] low high
 head cmtail1 $low
 head cmtail2 $high
-column cmtail1 [lindex $low 0] [y bottom 1] [lindex $low 1]
-column cmtail2 [lindex $high 0] [lindex $high 1] [y bias 4]
+column cmtail1 [lindex $low 0] [y bottom 6] [lindex $low 1]
+column cmtail2 [lindex $high 0] [lindex $high 1] [y bias 2]
 
 # sink bias, the diode and its resistor
 lassign [chain xrs3 sinks] low high
 head sinks $low
 to_ring xrs3 $high vss
-track sinks [y bottom 1] [xat xms3 0.7] [lindex $low 0]
-column sinks [xat xms3 0.7] [y bottom 1] [top xms3]
-column sinks [lindex $low 0] [y bottom 1] [lindex $low 1]
-track vsink [y bias 1] [xat xm61a 0.3] [xat xm62a 0.3]
-column vsink [xat xms3 0.33] [bottom xms2] [y bias 1]
+track sinks [y bottom 6] [xat xms3 0.7] [lindex $low 0]
+column sinks [xat xms3 0.7] [y bottom 6] [top xms3]
+column sinks [lindex $low 0] [y bottom 6] [lindex $low 1]
+track vsink [y bias 5] [xat xm61a 0.3] [xat xm62a 0.3]
+set x [column vsink [xat xms3 0.33] [y bottom 5] [y bias 5]]
+set xd [column vsink [xat xms2 0.6] [bottom xms2] [y bottom 5]]
+reach vsink [y bottom 5] $x $xd
 
 # long bias nets: one column through the rows from each source
-track vbp [y bottom 3] [xat xmr1 0.5] [xat xms1 0.5]
-track vbc [y bottom 4] [xat xmr2 0.25] [xat xms2 0.17]
-track steer [y bottom 5] [xat xm19a 0.5] [xat xm19b 0.5]
-track cmint [y bottom 6] [xat xm19a 0.4] [xat xm19b 0.4]
+reach vbp [y bottom 1] [xat xmr1 0.5] [xat xms1 0.5] [xat xmbp 0.5]
+reach vbc [y bottom 2] [xat xmr2 0.25] [xat xms2 0.17] [xat xmbc 0.5]
+track steer [y bottom 3] [xat xm19a 0.5] [xat xm19b 0.5]
+track cmint [y bottom 4] [xat xm19a 0.4] [xat xm19b 0.4]
 track vbp [y input 5] [xat xm81 0.15] [xat xm82 0.15]
-track vbc [y input 6] [xat xm71 0.857] [expr {max([xat xm72 0.857], [xat xmbc 0.5])}]
 track steer [y input 7] [xat xm41 0.86] [xat xm42 0.86]
-column vbp [xat xmbp 0.5] [y bottom 3] [y input 5]
-column vbc [xat xmbc 0.5] [y bottom 4] [y input 6]
-column steer [xat xm9 0.5] [y bottom 5] [y input 7]
-column cmmir [xat xm14 0.5] [bottom xm14] [y input 8]
-column cmint [xat xm15 0.5] [y bottom 6] [y input 9]
-column steerref [xat xm10 0.5] [bottom xm10] [y input 10]
+
+# nets that cross the input row jog to a gap between its devices
+proc gap {left right} {expr {([lindex [fixed $left] 2] + [lindex [fixed $right] 0]) / 2}}
+foreach {net source start left right k} {
+    vbp xmbp 1 xm61a xm61b 5   cmmir xm14 {} xm61b xm1a 8   steer xm9 3 xm1a xm2a 7
+    steerref xm10 {} xm2b xm1b 10   cmint xm15 4 xm1b xm62b 9   vbc xmbc 2 xm62b xm62a 6
+} {
+    set low [expr {$start eq {} ? [bottom $source] : [y bottom $start]}]
+    set x [column $net [xat $source 0.5] $low [y bias 3]]
+    set through [gap $left $right]
+    track $net [y bias 3] $x $through
+    column $net $through [y bias 3] [y input $k]
+}
+track vbc [y input 6] [xat xm71 0.857] [expr {max([xat xm72 0.857], [gap xm62b xm62a])}]
 
 # bottom row pmos
-foreach inst {xmr1 xms1} {column vbp [xat $inst 0.5] [bottom $inst] [y bottom 3]}
-column vbp [xat xmr2 0.75] [bottom xmr2] [y bottom 3]
+foreach inst {xmr1 xms1} {column vbp [xat $inst 0.5] [bottom $inst] [y bottom 1]}
+column vbp [xat xmr2 0.75] [bottom xmr2] [y bottom 1]
 foreach inst {xmr2 xmbc2 xmbc3 xms2} fraction {0.25 0.5 0.5 0.17} {
-    column vbc [xat $inst $fraction] [bottom $inst] [y bottom 4]
+    column vbc [xat $inst $fraction] [bottom $inst] [y bottom 2]
 }
 foreach inst {xm19a xm19b} {
-    column steer [xat $inst 0.5] [bottom $inst] [y bottom 5]
-    column cmint [xat $inst 0.4] [bottom $inst] [y bottom 6]
+    column steer [xat $inst 0.5] [bottom $inst] [y bottom 3]
+    column cmint [xat $inst 0.4] [bottom $inst] [y bottom 4]
 }
 
 # common-mode sense: both strings meet in the middle, capacitors beside them
@@ -696,10 +768,9 @@ foreach inst {xra xrb} outer {senp senn} {
 }
 
 # centre of the load row: cmfb mirror and steer diodes
-track cmmir [y input 8] [xat xm14 0.5] [xat xm18 0.25]
-track cmint [y input 9] [xat xm18 0.7] [xat xm15 0.5]
-track steerref [y input 10] [xat xm13c 0.75] [xat xm10 0.5]
-track steer [y input 7] [xat xm9 0.5] [xat xm12c 0.75]
+track cmmir [y input 8] [gap xm61b xm1a] [xat xm18 0.25]
+track cmint [y input 9] [xat xm18 0.7] [gap xm1b xm62b]
+track steerref [y input 10] [xat xm13c 0.75] [gap xm2b xm1b]
 column cmmir [xat xm17 0.5] [y input 8] [top xm17]
 column cmmir [xat xm18 0.25] [y input 8] [top xm18]
 column cmint [xat xm18 0.7] [y input 9] [top xm18]
@@ -730,11 +801,11 @@ foreach {net x} $trunks {
     shape m3 $net [expr {$x - 100}] $low [expr {$x + 100}] $high
     foreach {joint y} $joints {
         if {$joint ne $net} continue
+        shape m2 $net [expr {$x - 87}] [expr {$y - 37}] [expr {$x + 87}] [expr {$y + 37}]
         foreach dx {-50 50} {
             via1 $net [expr {$x + $dx}] $y h
             via2 $net [expr {$x + $dx}] $y
         }
-        shape m2 $net [expr {$x - 87}] [expr {$y - 37}] [expr {$x + 87}] [expr {$y + 37}]
     }
 }
 
@@ -761,10 +832,28 @@ foreach cap {xcra xcrb} net {senp senn} index {5 6} {
     shape m3 $net [expr {$x0 + 100}] [expr {$y0 + 100}] [expr {$x0 + 300}] [expr {$y0 + 300}]
     pin $net metal3 $index [expr {$x0 + 200}] [expr {$y0 + 200}]
 }
-pin vcm metal2 7 [xat xm10 0.81] [y bias 3]
-pin ibias metal2 8 [xat xm16 0.7] [y bias 2]
+pin vcm metal2 7 [xat xm10 0.81] [y bias 1]
+pin ibias metal2 8 [xat xm16 0.7] [y bias 0]
 pin vdd metal3 9 [lindex $trunks 3] [expr {$high - 100}]
 pin vss metal3 10 [lindex $trunks 1] [expr {$high - 100}]
+
+# every column and track must join two things, or a resize has left a piece dangling
+proc joints {net x0 y0 x1 y1} {
+    set count 0
+    foreach item $::anchors {
+        lassign $item other x y
+        if {$other eq $net && $x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {incr count}
+    }
+    return $count
+}
+foreach item $columns {
+    lassign $item net wanted x y0 y1
+    if {[joints $net [expr {$x - 90}] $y0 [expr {$x + 90}] $y1] < 2} {error "column $net at $x from $y0 to $y1 joins less than two"}
+}
+foreach item $tracks {
+    lassign $item net y x0 x1
+    if {[joints $net [expr {$x0 - 90}] $y [expr {$x1 + 90}] $y] < 2 && $x1 - $x0 > 90} {error "track $net at $y from $x0 to $x1 joins less than two"}
+}
 
 select top cell
 gds write [file join $build amp.gds]
