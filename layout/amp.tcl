@@ -4,15 +4,13 @@ file mkdir [file join $build cells]
 cd [file join $build cells]
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
 
-# layout choices, sizes come from the schematic
-# mos: pieces in parallel, resistors: pieces in series
+# layout choices, the sizes come from the schematic
+# a mos splits into parallel pieces, a resistor into series segments
 set pieces {xm1 2 xm2 2 xm61 2 xm62 2 xm19 2 xra 16 xrb 16 xrs3 7}
 set gap 240          ;# between guard rings in a row (1.2 um)
 set rail 200         ;# supply rail under each row (1 um)
 
-# internal units are 5 nm
-proc um {value} {return [expr {int(round($value * 200.0))}]}
-
+# coordinates are in internal units of 5 nm
 # schematic devices
 proc read_schematic {path} {
     set devices [dict create]
@@ -81,7 +79,6 @@ proc bounds {shapes} {
 
 # devices of the schematic, split as chosen above
 set schematic [read_schematic [file join $root spice amp.spice]]
-set roles [dict create]
 dict for {name params} $schematic {
     set model [dict get $params model]
     set count [expr {[dict exists $pieces $name] ? [dict get $pieces $name] : 1}]
@@ -262,9 +259,8 @@ proc via3 {net x y} {
     paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
 }
 
-# horizontal m2 track and vertical m3 column, 0.4 um wide
-# a track takes a via from every column of its own net drawn before it, and reaches
-# the place a column was moved to
+# horizontal m2 tracks and vertical m3 columns, 0.4 um wide. A track takes a via from every
+# column of its own net drawn before it, and reaches the place that column was moved to.
 set columns {}
 set tracks {}
 proc track {net y x0 x1} {
@@ -371,7 +367,7 @@ proc mos {inst gate even odd} {
     lassign [lindex $list 0] sx0 sy0 sx1 sy1
     set height [expr {$sy1 - $sy0}]
     if {$height < 200} {
-        # too short for two bands: each strip gets a stub towards its own side
+        # a short device gets one stub for each strip, run out to its own side
         set y [expr {($sy0 + $sy1) / 2}]
         lassign [centre [lindex $list 0]] xa
         lassign [centre [lindex $list 1]] xb
@@ -542,6 +538,7 @@ foreach {a b net rolea roleb} {
     xmr1 xmr2 repb odd even   xmbc2 xmbc3 biasx odd even   xms1 xms2 sinkb odd even
     xm12 xm12c steerb odd even   xm13c xm13 refb even odd
 } {link $net $a $rolea $b $roleb}
+
 # wells and supply rails
 proc union {insts} {
     set box [extent [lindex $insts 0]]
@@ -584,7 +581,7 @@ plates xcrb sense senn
 
 # both halves of the core, the right one mirrored
 proc half {map} {
-    global mirror dev
+    global dev port
     foreach {key value} $map {set $key $value}
 
     mos $m81 vbp vdd $out
@@ -625,10 +622,11 @@ proc half {map} {
     set xl $xo
     if {![inside $m81 $xo]} {set xl [column $out [xat $m81 0.5] [bottom $m81] [y load 0]]}
     lassign $dev($cc,bottom) qx0 qy0 qx1 qy1
-    set xq [expr {$mirror ? $qx1 - 60 - [um 1.46] : $qx0 + 60}]
+    set xq [expr {$qx1 < 0 ? $qx0 + 60 : $qx1 - 60}]
     set xq [column $out $xq [y load 0] [expr {$qy0 + 100}]]
     anchor $out $xq [expr {$qy0 + 100}]
     reach $out [y load 0] $xo $xl $xq
+    set port($out) $xo
 
     # sink degeneration
     set ends [chain $r $s]
@@ -650,13 +648,10 @@ proc half {map} {
     column vbc [xat $m71 0.857] [y input 6] [top $m71]
 }
 
-set mirror 0
 half {m81 xm81 m31 xm31 m41 xm41 m71 xm71 m61a xm61a m61b xm61b m51 xm51 r xr61 cc xcc1
       a a1 b b1 bk 1 far xm1b s s61 out outp}
-set mirror 1
 half {m81 xm82 m31 xm32 m41 xm42 m71 xm72 m61a xm62a m61b xm62b m51 xm52 r xr62 cc xcc2
       a a2 b b2 bk 2 far xm2a s s62 out outn}
-set mirror 0
 
 # input pair, abba: drains up to node b, gates to the input tracks, sources down to the tail
 foreach inst {xm1a xm2a xm2b xm1b} b {b1 b2 b2 b1} k {1 2 2 1} g {inp inn inn inp} kg {3 4 4 3} {
@@ -785,22 +780,22 @@ set all {}
 foreach name {bottom bias input load} {set all [concat $all $row($name,members)]}
 lassign [span $all] west east
 set trunks [list vss [expr {$west - 300}] vdd [expr {$west - 600}] vss [expr {$east + 300}] vdd [expr {$east + 600}]]
-set joints {}
+set taps {}
 foreach {name net} {load vdd input vss bias vss} {
     set y [rail $net [expr {$west - 700}] [expr {$east + 700}] $row($name,base)]
-    lappend joints $net $y
+    lappend taps $net $y
 }
 set y [rail vdd [expr {$west - 700}] [lindex [span {xmbc3}] 1] $row(bottom,base)]
 rail vdd [lindex [span {xms1}] 0] [expr {$east + 700}] $row(bottom,base)
-lappend joints vdd $y
+lappend taps vdd $y
 lassign [span {xra xrb}] x0 x1
 rail vss $x0 $x1 $row(bottom,base)
 set low [expr {$row(bottom,base) - $rail}]
 set high [expr {$row(load,base) + 23}]
 foreach {net x} $trunks {
     shape m3 $net [expr {$x - 100}] $low [expr {$x + 100}] $high
-    foreach {joint y} $joints {
-        if {$joint ne $net} continue
+    foreach {tap y} $taps {
+        if {$tap ne $net} continue
         shape m2 $net [expr {$x - 87}] [expr {$y - 37}] [expr {$x + 87}] [expr {$y + 37}]
         foreach dx {-50 50} {
             via1 $net [expr {$x + $dx}] $y h
@@ -825,8 +820,8 @@ proc pin {name layer index x y} {
 }
 pin inp metal2 1 [xat xm1a 0.3] [y input 3]
 pin inn metal2 2 [xat xm2a 0.3] [y input 4]
-pin outp metal2 3 [xat xm51 0.5] [y load 0]
-pin outn metal2 4 [xat xm52 0.5] [y load 0]
+pin outp metal2 3 $port(outp) [y load 0]
+pin outn metal2 4 $port(outn) [y load 0]
 foreach cap {xcra xcrb} net {senp senn} index {5 6} {
     lassign $dev($cap,bottom) x0 y0 x1 y1
     shape m3 $net [expr {$x0 + 100}] [expr {$y0 + 100}] [expr {$x0 + 300}] [expr {$y0 + 300}]
