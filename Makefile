@@ -38,9 +38,12 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/amp.gds
 
+# magic exits 0 when the script fails, so the gds must be new
 build/layout/amp.gds: layout/amp.tcl spice/amp.spice
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/amp.tcl </dev/null
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/amp.tcl </dev/null >build/layout/magic.log 2>&1
+	test -f $@
 
 layout-png: build/layout/amp.gds
 	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/amp.gds doc/amp_layout.png
