@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the filter was built, with its cause and the fix now in the design. Every figure is from the schematic. Where an entry names no bench, the figure came from a working deck of the block that is not kept in the project (the amp in a copy of the filter with ideal resistors and capacitors, or the bank alone), and it is not reproduced by any committed bench.
+Each entry is a failure met while the filter was built, with its cause and the fix now in the design. Every figure is from the schematic unless it says extracted. Where an entry names no bench, the figure came from a working deck of the block that is not kept in the project (the amp in a copy of the filter with ideal resistors and capacitors, or the bank alone), and it is not reproduced by any committed bench.
 
 Amp stability, first cut
 ------------------------
@@ -13,7 +13,9 @@ Fix: the node-A sink went to 130 uA, the cascode to 240/0.15, the steered loads 
 Cascode gm below four times the pair gm
 ---------------------------------------
 
-The rule gm7 at least 4 gm1 could not be met within the supply budget. A pfet_01v8 reaches a gm/Id of about 15 at 27 C even at 400/0.15, so 3.2 mS needs about 210 uA in each cascode. The amp reaches 2.4 to 2.5 times gm1 (gm1 0.80 to 0.97 mS, gm7 1.9 to 2.5 mS at the operating points of the ``tone`` decks at tt, ss and ff, schematic), and beta gm1 (Cc+CB)/(gm7 Cc) is about 0.45 against 0.3. The margins that the rule protects are met anyway. The ``loop`` bench reads differential gain margins of 7.9 to 9.1 dB and phase margins of 62.9 to 77.3 degrees at tt, ss and ff (``signoff run signoff/filter.toml``, schematic).
+The rule gm7 at least 4 gm1 could not be met within the plan's supply budget of 1.9 mA. A pfet_01v8 reaches a gm/Id of about 15 at 27 C even at 400/0.15, so 3.2 mS needs about 210 uA in each cascode. The first cut reached 2.4 to 2.5 times gm1, and beta gm1 (Cc+CB)/(gm7 Cc) was about 0.45 against 0.3, with differential gain margins of 7.3 to 9.1 dB over the corners and crossings.
+
+The cascodes now carry about 250 uA (300/0.15), fed by a fixed load of 200/0.5 and returned by a node-A sink of 500/1, so gm7 is 3.7 to 3.9 times gm1 (operating points at tt, ss and ff, schematic). The supply current at tt went from 1.95 to 2.62 mA. Raising the cascode current alone (about 210 uA at W = 400 um) brought the gain margins to 9.3 to 9.6 dB but cost OTA2 its phase margin (57.6 degrees at ss_lowrc), because the wider cascode and sink add capacitance at nodes A and B. Cc went from 1.2 to 1.8 pF (30 x 30 um, the generator's largest side), the second stage from 240 to 292 uA (xm51 70/0.3, xm81 270/0.5) and the cascode back to W = 300 um. The same change first raised the output noise to 147 uVrms at ss, 85 C, because the fixed load's thermal noise grows with its current. The pair went to 48 uA on 240/0.5 at the same current density, so the tail voltage is unchanged, and the noise came back to 139 uVrms.
 
 Loads in triode from the cascode bias
 -------------------------------------
@@ -77,3 +79,32 @@ Each sink now has a 2 kOhm res_high_po source resistor (0.27 V drop), and the si
      - ff common-mode margins fell to 54.8 and 49.4 degrees, dropped
 
 The noise row is met at every corner. The 100 uVrms stretch row is not. A1's input pair, its steered and fixed loads and R2 are now the largest terms at tt.
+
+Trim range at the passive crossings
+-----------------------------------
+
+With slow transistors and low passives at 27 C, the first cut left the corner at 2.065 MHz (1.62 V) with every bit on, so the trim rejected the part, while fast transistors with high passives landed at 1.971 MHz at code 0. The spread between those ends was first put down to the OTAs' gain-bandwidth. Runs of the filter with both OTAs replaced by ideal amplifiers, in decks that are not kept, showed the same spread: 1.18% between ss and ff at low passives and code 31, and 1.32% at high passives and code 0, against 1.28% and 1.40% with the transistor OTAs. It comes from the bank's switches and from the supply, and 20% more or less gain-bandwidth moved both ends together by about 0.12%.
+
+Fix: R1, Rq, R2 and R3 were scaled up together by 1.1%, which puts the mid-code corner at 1.88 MHz. The trim bench now ends at 2.0452 MHz (code 31, ss_lowrc) and 1.9539 MHz (code 0, ff_highrc), 0.72% inside each edge of the window (``benches/crossings.sh --schematic``, trim at 27 C). A wider margin needs a change in the bank.
+
+Headroom replicas
+-----------------
+
+The first replicas in the ``headroom`` bench took their sizes from ``.param`` expressions. Their VDSAT then differed from the amp's devices by up to 2.4 mV (xm12 and xm13), because l = 0.25 um lies on a model bin edge and an expression rounds to the other bin than a literal does. The replica sizes are now literal device lines copied from the amp, and a test checks that they still agree with spice/amp.spice. With that, the replica VDS and VDSAT equal the amp's own to six digits at ss, at vcm 0.9 and 0.75 V (``signoff sim signoff/filter.toml headroom --corner ss --schematic``, both probed).
+
+Zero-area capacitor in the integrator bench
+-------------------------------------------
+
+The ``integrator`` bench first placed the code's units as a capacitor of their own beside the fixed plates. At code 0 that device had no area, and the kit's mismatch term, which divides by the square root of the area, stopped ngspice with ``c = -nan``. The feedback capacitor is now one device per side with the area of the fixed plates and the code's units together, which the kit's MIM model treats the same way.
+
+Amp layout script
+-----------------
+
+- Tcl divided integers as integers, so every finger and resistor segment came out a whole micron long. The script now divides in floating point.
+- The generator's guard-ring contacts on all four sides broke mcon.2 at the ring corners and left metal1 gaps on the narrow xmbc2. Only the bottom side keeps the generator's contacts, and the script draws the other joints.
+- The MIM generator's metal4 in the cell holds only slivers and the bottom-plate strip, so the first cut tied ``sense`` to the wrong plate. The top plate is now taken from the capacitor's contact area.
+- Metal3 must keep 1.34 um from a MIM and 1.2 um from its bottom plate (capm.11, capm.2b). The via of ``sense`` above xcra and xcrb was moved out.
+- Vias went missing where a column met a track drawn later, and cross-row alignments broke after a resize. Vias are now placed whichever is drawn first, and the script stops on any wire piece that joins fewer than two points.
+- Magic exits 0 when the script fails, so ``make layout`` deletes the GDS first and requires a new one.
+- Drain and source metal on the same finger end gave 98 fF at node A, 172 fF at node B and 118 fF at each output (extracted). Tapping them at opposite finger ends brought these to 66, 132 and 101 fF.
+

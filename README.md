@@ -48,9 +48,16 @@ The benches are plain ngspice decks in `benches/`, except the trim search, which
 | hd3 | tran, 500 kHz, 1 ns grid | `hd3_dbc` over four whole periods |
 | noise | .noise | `out_uvrms`, differential, 10 kHz to 2 MHz |
 | powerup | tran from every node at 0 V | `settle_us`, `idd_ma` |
-| headroom | op and ac, ss only | `margin_mv`, how far `vcm` can fall in 10 mV steps |
-| trim | command | `fc_mhz` at the code that the tester's search chooses, at 27 C |
+| headroom | op, ss only | `margin_mv`, how far `vcm` can fall in 10 mV steps before a device of either input pair, its tail or the CMFB amplifier leaves saturation |
+| trim | command | `fc_mhz` and `code`, the code that the tester's search chooses at 27 C and the corner there |
+| integrator | ac, double injection, `signoff/amp.toml` | `pm_deg` of one amp closing A2's integrator alone, with crossover and gain margin |
+| powerup_high | tran from every node at vdd, not a sign-off row | `settle_us` |
+| powerup_late | tran, `vcm` and `iref` 5 µs after the supply, not a sign-off row | `settle_us` from their arrival |
 | stepcheck | tran, not a sign-off row | overshoot and rise time of a 1 mV step at OTA1's output pins (`make stepcheck`) |
+
+The headroom bench cannot read the amp's devices once the amp is extracted, because the extraction renumbers them. It places a replica of each watched device in the deck, with its terminals copied from the amp's nets by controlled sources that load nothing, and reads VDS and VDSAT from the replica. The replicas must follow the sizes in `spice/amp.spice`, which `tests/test_headroom_replicas.py` checks.
+
+The codes that `benches/code.spice` gives each corner (0 at high passives, 12 at typical, 31 at low) are held by the rows `code_typical`, `code_high_passives` and `code_low_passives` on the trim bench's `code`, so a design change that moves the trim's choice fails CI.
 
 The loop bench cuts each amp's outputs at its pins inside the closed filter, with a series voltage source and a shunt current source on each output, injected in antiphase for the differential loop and in phase for the common-mode loop. The return ratio is T = (Tv Ti - 1)/(Tv + Ti + 2), and the margin is 180 degrees plus the wrapped phase of T at its last unity crossing. OTA1's return ratio is negative at DC, because with its output cut the rest of the filter forms a positive loop through OTA2, while OTA2's is positive. The bench checks both signs and prints no margin when one is wrong.
 
@@ -67,14 +74,16 @@ make test      # tests of the trim procedure (creates build/venv with numpy and 
 make signoff   # signoff run signoff/filter.toml, every bench at every corner
 ```
 
-`.ci/run` runs both, prints `signoff/pending` and compares the locked limits with `signoff lock`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`.
+`make signoff` needs the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`. `benches/crossings.sh` runs the shortest bench of each block at the crossings of the ranges, outside CI (about 10 minutes on 6 cores).
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every bench |
-| sky130A PDK under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 and the combined models |
+| sky130A PDK under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the combined models, and Magic's device generators |
+| Magic 8.3 | draws the amp from `layout/amp.tcl` |
+| KLayout, netgen | DRC and LVS of the amp, run by signoff; KLayout's Python draws the layout picture |
 | signoff | the sign-off of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. |
 | Python 3 with numpy, pytest | trim procedure and its tests, installed into `build/venv` from PyPI |
 | make | targets |
@@ -99,8 +108,10 @@ make signoff   # signoff run signoff/filter.toml, every bench at every corner
 | spice/bias.spice | mirror tree from iref |
 | spice/network.spice | the four banks and eight resistors of the biquad |
 | spice/filter.spice | the macro |
-| benches/ | ngspice testbenches, one for each figure of the limits |
+| layout/amp.tcl | Magic script that draws the amp from the kit's device generators, with its sizes read from spice/amp.spice |
+| layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`) |
+| benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
-| tests/ | tests of the trim procedure, inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| tests/ | tests of the trim procedure and of the headroom replicas, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the filter and the amp, the locked limits and the pending list |
+| doc/ | design review table, design failures, crossing runs and the layout picture |
