@@ -261,6 +261,7 @@ proc via3 {net x y} {
 
 # horizontal m2 tracks and vertical m3 columns, 0.4 um wide. A track takes a via from every
 # column of its own net drawn before it, and reaches the place that column was moved to.
+# Its ends may name either place, because a caller often passes the x a column returned.
 set columns {}
 set tracks {}
 proc track {net y x0 x1} {
@@ -269,7 +270,8 @@ proc track {net y x0 x1} {
     set vias {}
     foreach item $columns {
         lassign $item other wanted x a b
-        if {$other ne $net || $wanted < $x0 - 3 || $wanted > $x1 + 3 || $y < $a || $y > $b} continue
+        if {$other ne $net || $y < $a || $y > $b} continue
+        if {($wanted < $x0 - 3 || $wanted > $x1 + 3) && ($x < $x0 - 3 || $x > $x1 + 3)} continue
         set x0 [expr {min($x0, $x)}]
         set x1 [expr {max($x1, $x)}]
         lappend vias $x
