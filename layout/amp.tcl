@@ -447,7 +447,7 @@ proc head {net point} {
 set rows {
     bottom {{xcra xra xrb xcrb} {{xmbc3 xms1} {xmbc2 xms2} {xmr2 {}} {xmr1 {}} {xm19a xm19b}}}
     bias   {{xrd xm0} {{xm9 xm10} {xm111 xm112} {xm14 xm15} {xmbp xmbc} {xmb xms3} {xm16 xrs3}}}
-    input  {{xm1a xm2a xm2b xm1b} {{xm61b xm62b} {xm61a xm62a} {xm51 xm52} {xr61 xr62}}}
+    input  {{xm1a xm2a xm2b xm1b} {{xm61b xm62b} {xm51 xm52} {xm61a xm62a} {xr61 xr62}}}
     load   {{xm17 xm12 xm12c xm13c xm13 xm18} {{xm71 xm72} {xm41 xm42} {xm31 xm32} {xm81 xm82}}}
 }
 # channel heights: tracks at a 0.6 um pitch, and the capacitors 1.34 um clear of other metal3
@@ -721,8 +721,8 @@ track steer [y input 7] [xat xm41 0.86] [xat xm42 0.86]
 # nets that cross the input row jog to a gap between its devices
 proc gap {left right} {expr {([lindex [fixed $left] 2] + [lindex [fixed $right] 0]) / 2}}
 foreach {net source start left right k} {
-    vbp xmbp 1 xm61a xm61b 5   cmmir xm14 {} xm61b xm1a 8   steer xm9 3 xm1a xm2a 7
-    steerref xm10 {} xm2b xm1b 10   cmint xm15 4 xm1b xm62b 9   vbc xmbc 2 xm62b xm62a 6
+    vbp xmbp 1 xm51 xm61b 5   cmmir xm14 {} xm61b xm1a 8   steer xm9 3 xm1a xm2a 7
+    steerref xm10 {} xm2b xm1b 10   cmint xm15 4 xm1b xm62b 9   vbc xmbc 2 xm62b xm52 6
 } {
     set low [expr {$start eq {} ? [bottom $source] : [y bottom $start]}]
     set x [column $net [xat $source 0.5] $low [y bias 3]]
@@ -730,7 +730,7 @@ foreach {net source start left right k} {
     track $net [y bias 3] $x $through
     column $net $through [y bias 3] [y input $k]
 }
-track vbc [y input 6] [xat xm71 0.857] [expr {max([xat xm72 0.857], [gap xm62b xm62a])}]
+track vbc [y input 6] [xat xm71 0.857] [expr {max([xat xm72 0.857], [gap xm62b xm52])}]
 
 # bottom row pmos
 foreach inst {xmr1 xms1} {column vbp [xat $inst 0.5] [bottom $inst] [y bottom 1]}
