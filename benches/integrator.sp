@@ -10,8 +10,8 @@ ibias vdd ibias 20u
 xa s2p s2n a2p a2n outp outn vcm ibias vdd 0 amp
 
 * input resistors r2, driven from the common mode as from the first amp
-xr2p vcm s2n 0 sky130_fd_pr__res_high_po w=1.41 l=71.52
-xr2n vcm s2p 0 sky130_fd_pr__res_high_po w=1.41 l=71.52
+xr2p vcm s2n 0 sky130_fd_pr__res_high_po w=1.41 l=72.345
+xr2n vcm s2p 0 sky130_fd_pr__res_high_po w=1.41 l=72.345
 
 * feedback capacitors at the design code
 * the kit's mim model is area only, so the bank's four fixed plates and the code's units are one
@@ -24,12 +24,12 @@ xcfn s2p outn sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.5
 * dc path
 * an integrator alone has no dc feedback. rq of the lossy integrator across each capacitor sets the
 * operating point and is about 35 times the capacitor's reactance at the 100 mhz crossover
-xrqp outp s2n 0 sky130_fd_pr__res_high_po w=1.41 l=50.245
-xrqn outn s2p 0 sky130_fd_pr__res_high_po w=1.41 l=50.245
+xrqp outp s2n 0 sky130_fd_pr__res_high_po w=1.41 l=50.825
+xrqn outn s2p 0 sky130_fd_pr__res_high_po w=1.41 l=50.825
 
 * loads, r3 into the first amp's virtual ground and 2 pf
-xr3p outp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=71.52
-xr3n outn vcm 0 sky130_fd_pr__res_high_po w=1.41 l=71.52
+xr3p outp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=72.345
+xr3n outn vcm 0 sky130_fd_pr__res_high_po w=1.41 l=72.345
 clp outp 0 2p
 cln outn 0 2p
 

@@ -23,3 +23,15 @@ def test_replicas_follow_the_amp():
     for name, size in replicas.items():
         assert f"xm{name}" in amp, f"replica size{name} has no xm{name} in the amp"
         assert size == amp[f"xm{name}"], f"replica size{name} differs from xm{name} in the amp"
+
+
+def resistor_lengths(text):
+    return {name: length for name, length in re.findall(r"^(xr\w+) .*res_high_po w=1\.41 l=(\S+)", text, re.M)}
+
+
+def test_integrator_resistors_follow_the_network():
+    network = resistor_lengths((ROOT / "spice/network.spice").read_text())
+    deck = resistor_lengths((ROOT / "benches/integrator.sp").read_text())
+    assert set(deck) == {"xr2p", "xr2n", "xrqp", "xrqn", "xr3p", "xr3n"}
+    for name, length in deck.items():
+        assert length == network[name], f"{name} in the integrator bench differs from the network"

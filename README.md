@@ -55,7 +55,7 @@ The benches are plain ngspice decks in `benches/`, except the trim search, which
 | powerup_late | tran, `vcm` and `iref` 5 µs after the supply, not a sign-off row | `settle_us` from their arrival |
 | stepcheck | tran, not a sign-off row | overshoot and rise time of a 1 mV step at OTA1's output pins (`make stepcheck`) |
 
-The headroom bench cannot read the amp's devices once the amp is extracted, because the extraction renumbers them. It places a replica of each watched device in the deck, with its terminals copied from the amp's nets by controlled sources that load nothing, and reads VDS and VDSAT from the replica. The replicas must follow the sizes in `spice/amp.spice`, which `tests/test_headroom_replicas.py` checks.
+The headroom bench cannot read the amp's devices once the amp is extracted, because the extraction renumbers them. It places a replica of each watched device in the deck, with its terminals copied from the amp's nets by controlled sources that load nothing, and reads VDS and VDSAT from the replica. The replicas must follow the sizes in `spice/amp.spice`, which `tests/test_bench_copies.py` checks.
 
 The codes that `benches/code.spice` gives each corner (0 at high passives, 12 at typical, 31 at low) are held by the rows `code_typical`, `code_high_passives` and `code_low_passives` on the trim bench's `code`, so a design change that moves the trim's choice fails CI.
 
@@ -112,6 +112,6 @@ make signoff   # signoff run signoff/filter.toml, every bench at every corner
 | layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
-| tests/ | tests of the trim procedure and of the headroom replicas, inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the trim procedure and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the filter and the amp, the locked limits and the pending list |
 | doc/ | design review table, design failures, crossing runs and the layout picture |
