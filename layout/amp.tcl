@@ -6,7 +6,8 @@ foreach stale [glob -nocomplain *.mag] {file delete $stale}
 
 # layout choices, the sizes come from the schematic
 # a mos splits into parallel pieces, a resistor into series segments
-set pieces {xm1 2 xm2 2 xm61 2 xm62 2 xm19 2 xra 16 xrb 16 xrs3 7}
+# a chain of unit resistors gets one segment per unit unless listed here
+set pieces {xm1 2 xm2 2 xm61 2 xm62 2 xm19 2 xra 16 xrb 16}
 set gap 240          ;# between guard rings in a row (1.2 um)
 set rail 200         ;# supply rail under each row (1 um)
 
@@ -32,6 +33,40 @@ proc read_schematic {path} {
             }
         }
         dict set devices [lindex $tokens 0] $params
+    }
+    return [merge_chains $devices]
+}
+
+# resistors NAME_0 .. NAME_k in series become one device NAME of k + 1 units
+proc merge_chains {devices} {
+    set chains [dict create]
+    dict for {name params} $devices {
+        if {[regexp {^(\w+)_(\d+)$} $name -> base index] && [string match *res* [dict get $params model]]} {
+            dict set chains $base $index $params
+        }
+    }
+    dict for {base units} $chains {
+        if {[dict exists $devices $base]} {error "$base is both a device and a chain"}
+        set count [dict size $units]
+        for {set index 0} {$index < $count} {incr index} {
+            if {![dict exists $units $index]} {error "${base}_$index missing from its chain"}
+            set unit [dict get $units $index]
+            if {$index == 0} {
+                set first $unit
+                set previous [lindex [dict get $unit nodes] 0]
+            }
+            lassign [dict get $unit nodes] plus minus body
+            if {$plus ne $previous} {error "${base}_$index does not follow ${base}_[expr {$index - 1}]"}
+            foreach key {model w l} {
+                if {[dict get $unit $key] ne [dict get $first $key]} {error "${base}_$index differs from ${base}_0 in $key"}
+            }
+            set previous $minus
+            dict unset devices ${base}_$index
+        }
+        set params $first
+        dict set params nodes [list [lindex [dict get $first nodes] 0] $previous $body]
+        dict set params units $count
+        dict set devices $base $params
     }
     return $devices
 }
@@ -96,7 +131,13 @@ dict for {name params} $schematic {
         }
     } elseif {[string match *res* $model]} {
         set w [dict get $params w]
-        set l [expr {round(double([dict get $params l]) / $count * 100.0) / 100.0}]
+        set l [dict get $params l]
+        if {[dict exists $params units]} {
+            set units [dict get $params units]
+            if {![dict exists $pieces $name]} {set count $units}
+            set l [expr {$l * $units}]
+        }
+        set l [expr {round(double($l) / $count * 100.0) / 100.0}]
         set width [string map {. p} [format %.2f $w]]
         generate $name ${model}_$width l $l nx $count viagb 100
     } else {
@@ -711,8 +752,8 @@ set xd [column vsink [xat xms2 0.6] [bottom xms2] [y bottom 5]]
 reach vsink [y bottom 5] $x $xd
 
 # long bias nets: one column through the rows from each source
-reach vbp [y bottom 1] [xat xmr1 0.5] [xat xms1 0.5] [xat xmbp 0.5]
-reach vbc [y bottom 2] [xat xmr2 0.25] [xat xms2 0.17] [xat xmbc 0.5]
+reach vbp [y bottom 1] [xat xmr1 0.5] [xat xms1 0.7] [xat xmbp 0.5]
+reach vbc [y bottom 2] [xat xmr2 0.25] [xat xms2 0.25] [xat xmbc 0.5]
 track steer [y bottom 3] [xat xm19a 0.5] [xat xm19b 0.5]
 track cmint [y bottom 4] [xat xm19a 0.4] [xat xm19b 0.4]
 track vbp [y input 5] [xat xm81 0.15] [xat xm82 0.15]
@@ -733,9 +774,9 @@ foreach {net source start left right k} {
 track vbc [y input 6] [xat xm71 0.857] [expr {max([xat xm72 0.857], [gap xm62b xm52])}]
 
 # bottom row pmos
-foreach inst {xmr1 xms1} {column vbp [xat $inst 0.5] [bottom $inst] [y bottom 1]}
+foreach inst {xmr1 xms1} fraction {0.5 0.7} {column vbp [xat $inst $fraction] [bottom $inst] [y bottom 1]}
 column vbp [xat xmr2 0.75] [bottom xmr2] [y bottom 1]
-foreach inst {xmr2 xmbc2 xmbc3 xms2} fraction {0.25 0.5 0.5 0.17} {
+foreach inst {xmr2 xmbc2 xmbc3 xms2} fraction {0.25 0.5 0.5 0.25} {
     column vbc [xat $inst $fraction] [bottom $inst] [y bottom 2]
 }
 foreach inst {xm19a xm19b} {
