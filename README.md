@@ -14,27 +14,33 @@ PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF
 
 ## Results
 
-Every figure below is from one `signoff run signoff/filter.toml` on the schematic (transistor netlists with junction areas and estimated wire loads, no layout yet). Each is the worst of tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low), at the trim code that the 27 C trim chooses for each corner's passives (0, 13 and 31).
+Every figure below is from one `signoff run signoff/filter.toml` (and `signoff run signoff/amp.toml` for the last row) on this revision, with the amp extracted from its layout (capacitance only) and the bias tree and capacitor banks as schematics with junction areas and estimated wire loads. signoff labels such rows "met on the schematic", because not every block is drawn. Each figure is the worst of five corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), and the passive crossings ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). Each corner runs at the code that the 27 C trim chooses for its passives (0 high, 12 typical, 31 low).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Corner at the design code, typical | 1.94 to 2.06 MHz | 1.9914 MHz | tt | met |
-| Corner after trim at 27 C | 1.94 to 2.06 MHz | 2.0381 MHz (code 31) | ff | met |
-| OTA1 in-loop phase margin | at least 55 deg | 73.0 deg | ff | met |
-| OTA2 in-loop phase margin | at least 55 deg | 62.9 deg | ff | met |
-| OTA1 common-mode loop phase margin | at least 45 deg | 64.2 deg | ff | met |
-| OTA2 common-mode loop phase margin | at least 45 deg | 59.0 deg | ff | met |
-| Output common-mode error, 1 Vppd | at most 20 mV | 0.16 mV | ss | met |
-| Output common-mode error, 10 mismatch samples | at most 20 mV | 3.1 mV | tt | met |
-| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.071 dB | ff | met |
-| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -98.1 dBc | ss | met, stretch met |
-| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 137.1 µVrms | ss | met, stretch missed |
-| Supply current, idle | at most 3 mA at tt | 1.95 mA | tt | met |
-| Start-up, common mode within 20 mV | at most 10 µs | 2.09 µs | ss | met |
-| Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 210 mV | ss | met |
+| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0069 MHz | tt | met |
+| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9552 to 2.0466 MHz | ff_highrc, ss_lowrc | met |
+| OTA1 in-loop phase margin | at least 55 deg | 75.4 deg | ss_lowrc | met |
+| OTA2 in-loop phase margin | at least 55 deg | 68.5 deg | ss_lowrc | met |
+| OTA1 common-mode loop phase margin | at least 45 deg | 63.2 deg | ff | met |
+| OTA2 common-mode loop phase margin | at least 45 deg | 60.4 deg | ff | met |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.04 mV | ff | met |
+| Output common-mode error, 10 mismatch samples | at most 20 mV | 2.9 mV | tt | met |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.113 dB | ss_lowrc | met |
+| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -88.1 dBc | ff_highrc | met, stretch met |
+| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 138.8 µVrms | ss | met, stretch missed |
+| Supply current, idle | at most 3 mA at tt | 2.60 mA | tt | met |
+| Start-up, common mode within 20 mV | at most 10 µs | 2.13 µs | ss_lowrc | met |
+| Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 140 mV | ss | met |
+| Trim code (project rows) | 12 at tt, 0 at high and 31 at low passives | 12, 0, 31 | | met |
+| Amp phase margin in an integrator, amp alone | at least 55 deg | 69.9 deg | ff | met |
 | Model corner against the transistors | at most 2% | none | | open, no model yet |
 
-The loop-gain crossovers lie at 96 to 101 MHz and the differential gain margins at 7.9 to 9.1 dB in the same run. Open items are listed in `signoff/pending`, which CI prints.
+The loop-gain crossovers lie at 59 to 91 MHz and the differential gain margins at 10.5 to 12.4 dB in the same run. The noise stretch row of 100 µVrms is missed at every corner (132.9 to 138.8 µVrms). Open items are listed in `signoff/pending`, which CI prints.
+
+The drawn amp measures 23,453 µm² (signoff's `amp.area_um2`, bounding box of `build/layout/amp.gds`) and passes KLayout's and Magic's DRC and netgen's LVS in `signoff run signoff/amp.toml`. Its extraction puts about 94 fF on each node A, 178 fF on each node B and 136 fF on each output.
+
+![amp layout](doc/amp_layout.png)
 
 ## Verification
 
