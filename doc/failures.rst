@@ -85,7 +85,14 @@ Trim range at the passive crossings
 
 With slow transistors and low passives at 27 C, the first cut left the corner at 2.065 MHz (1.62 V) with every bit on, so the trim rejected the part, while fast transistors with high passives landed at 1.971 MHz at code 0. The spread between those ends was first put down to the OTAs' gain-bandwidth. Runs of the filter with both OTAs replaced by ideal amplifiers, in decks that are not kept, showed the same spread: 1.18% between ss and ff at low passives and code 31, and 1.32% at high passives and code 0, against 1.28% and 1.40% with the transistor OTAs. It comes from the bank's switches and from the supply, and 20% more or less gain-bandwidth moved both ends together by about 0.12%.
 
-Fix: R1, Rq, R2 and R3 were scaled up together by 1.1%, which puts the mid-code corner at 1.88 MHz. The trim bench now ends at 2.0452 MHz (code 31, ss_lowrc) and 1.9539 MHz (code 0, ff_highrc), 0.72% inside each edge of the window (``benches/crossings.sh --schematic``, trim at 27 C). A wider margin needs a change in the bank.
+Fix: R1, Rq, R2 and R3 were scaled up together by 1.1%, which puts the mid-code corner at 1.88 MHz. The trim bench now ends at 2.0452 MHz (code 31, ss_lowrc) and 1.9538 MHz (code 0, ff_highrc), 0.72% inside each edge of the window (``benches/crossings.sh --schematic``, trim at 27 C). A wider margin needs a change in the bank.
+
+Sink-bias resistor in segments
+------------------------------
+
+The first run with the amp extracted gave output common-mode errors of 0.5 to 31.7 mV over the ten mismatch samples at tt, four of them above 20 mV, and 1.5 mV without mismatch (``signoff run signoff/filter.toml``, extracted). The layout had drawn the sink-bias resistor xrs3 (l = 55.3 um) as seven series segments. Each segment of res_high_po carries its own contact heads in the model, so the extracted resistor was about 13% above the schematic's single device, the node-A sinks ran above their design current, and the supply current rose from 2.60 to 2.73 mA at tt. The slow CMFB path then sat near the end of its range, and mismatch pushed some samples past it. A schematic with xrs3 in the same seven segments showed the same errors, which confirmed the cause.
+
+Fix: xrs3 is now 25 units of the sink resistor xr61 (1.41/3.3) in series, in the schematic and the layout alike, and the sink diode is 20/1 fed with 10 uA, so the 1:25 ratio holds with every head counted and at every corner. The samples now read 0.5 to 2.9 mV with the amp extracted.
 
 Headroom replicas
 -----------------
