@@ -6,7 +6,7 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim stepcheck clean layout layout-png
+.PHONY: all venv test signoff sim stepcheck clean layout layout-png crossings crossings-schematic
 
 all: test signoff
 
@@ -47,3 +47,10 @@ build/layout/amp.gds: layout/amp.tcl spice/amp.spice
 
 layout-png: build/layout/amp.gds
 	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/amp.gds doc/amp_layout.png
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: venv layout
+	benches/crossings.sh
+
+crossings-schematic: venv
+	benches/crossings.sh --schematic
