@@ -20,10 +20,11 @@ $(VENV)/done:
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
+	signoff run signoff/amp.toml
 
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
