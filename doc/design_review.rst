@@ -18,7 +18,7 @@ The plan of the filter was read against the specification before any circuit was
      - serious
      - The PMOS load and cascode carry four times the pair current, an NMOS sink at node A returns the excess, and gm7 is at least 4 gm1. The rule is beta gm1 (Cc+CB)/(gm7 Cc) at most 0.3.
      - ``loop`` bench, rows ota1_margin, ota2_margin, ota1_cm_margin, ota2_cm_margin, with gain margins printed
-     - Met at all five corners with the amp extracted: DM 68.5 to 80.6 degrees, CM 60.4 to 71.7 degrees, DM gain margins 10.5 to 12.4 dB, crossovers 59 to 91 MHz. gm7 is 3.7 to 3.9 gm1 (operating points, schematic), short of the rule's 4 (see D2).
+     - Met at all five corners with the amp extracted: DM 68.5 to 80.6 degrees, CM 60.4 to 71.7 degrees, DM gain margins 10.5 to 12.4 dB, crossovers 59 to 91 MHz. gm7 is 3.7 to 3.9 gm1 (operating points from working decks of the schematic that are not kept), short of the rule's 4 (see D2).
    * - R2
      - A1's return ratio, with A1's output cut, sees the positive loop through A2, R3 and Rq, so T1 is negative at DC while T2 is positive. A margin read by unwrapping from DC is 180 degrees off for A1.
      - moderate

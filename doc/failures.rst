@@ -15,7 +15,7 @@ Cascode gm below four times the pair gm
 
 The rule gm7 at least 4 gm1 could not be met within the plan's supply budget of 1.9 mA. A pfet_01v8 reaches a gm/Id of about 15 at 27 C even at 400/0.15, so 3.2 mS needs about 210 uA in each cascode. The first cut reached 2.4 to 2.5 times gm1, and beta gm1 (Cc+CB)/(gm7 Cc) was about 0.45 against 0.3, with differential gain margins of 7.3 to 9.1 dB over the corners and crossings.
 
-The cascodes now carry about 250 uA (300/0.15), fed by a fixed load of 200/0.5 and returned by a node-A sink of 500/1, so gm7 is 3.7 to 3.9 times gm1 (operating points at tt, ss and ff, schematic). The supply current at tt went from 1.95 to 2.62 mA. Raising the cascode current alone (about 210 uA at W = 400 um) brought the gain margins to 9.3 to 9.6 dB but cost OTA2 its phase margin (57.6 degrees at ss_lowrc), because the wider cascode and sink add capacitance at nodes A and B. Cc went from 1.2 to 1.8 pF (30 x 30 um, the generator's largest side), the second stage from 240 to 292 uA (xm51 70/0.3, xm81 270/0.5) and the cascode back to W = 300 um. The same change first raised the output noise to 147 uVrms at ss, 85 C, because the fixed load's thermal noise grows with its current. The pair went to 48 uA on 240/0.5 at the same current density, so the tail voltage is unchanged, and the noise came back to 139 uVrms.
+The cascodes now carry about 250 uA (300/0.15), fed by a fixed load of 200/0.5 and returned by a node-A sink of 500/1, so gm7 is 3.7 to 3.9 times gm1 (operating points at tt, ss and ff from working decks of the schematic that are not kept). The supply current at tt went from 1.95 to 2.60 mA (``powerup`` bench in ``signoff run signoff/filter.toml``, amp extracted). Raising the cascode current alone (about 210 uA at W = 400 um) brought the gain margins to 9.3 to 9.6 dB but cost OTA2 its phase margin (57.6 degrees at ss_lowrc, ``loop`` bench, schematic), because the wider cascode and sink add capacitance at nodes A and B. Cc went from 1.2 to 1.8 pF (30 x 30 um, the generator's largest side), the second stage from 240 to 292 uA (xm51 70/0.3, xm81 270/0.5) and the cascode back to W = 300 um. The same change first raised the output noise to 147 uVrms at ss, 85 C (``noise`` bench, schematic), because the fixed load's thermal noise grows with its current. The pair went to 48 uA on 240/0.5 at the same current density, so the tail voltage is unchanged, and the noise came back to 139 uVrms (138.8 uVrms in ``signoff run signoff/filter.toml``, amp extracted).
 
 Loads in triode from the cascode bias
 -------------------------------------
