@@ -5,12 +5,18 @@ import numpy as np
 
 CORNER_HZ = 2.0e6
 
+# twice the highest loop crossover. above it the drawn amp has more poles and zeros than
+# equation (12) holds, and the filter no longer depends on its gain
+FIT_HIGHEST_HZ = 200e6
+
 
 @dataclass(frozen=True)
 class Ota:
     """One amp under its own load in the filter, in the form of equation (12) of "Miller
     Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational
-    Amplifiers", Appendix A: a dc gain, one zero and the poles, here in the s-plane (rad/s)."""
+    Amplifiers", Appendix A: a dc gain, one zero and the poles, here in the s-plane (rad/s).
+    The zero is fitted free, in either half plane, because the drawn amp's zero need not sit
+    at the appendix's gm7/(CB+Cc)."""
 
     gain: float
     zero: complex | None
@@ -64,7 +70,10 @@ class Ota:
         if noise_frequency[0] < frequency[0] or noise_frequency[-1] > frequency[-1]:
             raise ValueError("amp noise sweep reaches outside its ac sweep")
 
-        dc_gain, zero, poles = fit_gain(frequency, gain)
+        if frequency[-1] < FIT_HIGHEST_HZ:
+            raise ValueError(f"amp ac sweep ends at {frequency[-1]:g} Hz, below {FIT_HIGHEST_HZ:g} Hz")
+        band = frequency <= FIT_HIGHEST_HZ
+        dc_gain, zero, poles = fit_gain(frequency[band], gain[band])
 
         # input capacitance at the filter's corner
         omega = 2 * np.pi * frequency
