@@ -12,11 +12,12 @@ FIT_HIGHEST_HZ = 200e6
 
 @dataclass(frozen=True)
 class Ota:
-    """One amp under its own load in the filter, in the form of equation (12) of "Miller
-    Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational
-    Amplifiers", Appendix A: a dc gain, one zero and the poles, here in the s-plane (rad/s).
-    The zero is fitted free, in either half plane, because the drawn amp's zero need not sit
-    at the appendix's gm7/(CB+Cc)."""
+    """One amp under its own load in the filter: a dc gain, one zero and three poles, in the
+    s-plane (rad/s). The pair drains into node B, so the amp is the folded arrangement of
+    Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS
+    Two-Stage Operational Amplifiers", whose gain is equation (38) of Appendix B with a zero
+    in each half plane. Below 200 MHz the left-half-plane zero sits among the complex pair
+    p2, p3 (Fig. 9), so one zero is kept and fitted free."""
 
     gain: float
     zero: complex | None
@@ -168,25 +169,33 @@ def fit_gain(frequency, response, poles=3, iterations=30):
     return float(numerator[0]), zero, roots
 
 
-def current_buffer_gain(gm1, gm5, gm7, ro7, roa, rob, rl, ca, cb, cc, cl):
-    """Exact coefficients of equations (13) to (19) of Appendix A, for a half circuit with
-    the current buffer in the first-stage cascode. Returns an Ota without load terms."""
-    a0 = 1 + 1 / (gm7 * rob) + roa / (gm7 * ro7 * rob) + 1 / (gm7 * ro7)
+def folded_cascode_gain(gm1, gm5, gm7, ro7, roa, rob, rl, ca, cb, cc, cl):
+    """Exact coefficients of equations (39) to (49) of Appendix B, the half circuit in which
+    the input pair drains into node B with the cascode source and Cc, as in this amp. The
+    gain has a right-half-plane and a left-half-plane zero."""
+    ta, tb, tl = roa * ca, rob * cb, rl * cl
+    a0 = 1 + roa / (gm7 * rob * ro7) + 1 / (gm7 * rob) + 1 / (gm7 * ro7)
     a1 = (
-        gm5 * roa * rl * cc * (1 + 1 / (gm7 * ro7))
-        + ca * roa * (1 + 1 / (gm7 * ro7) + 1 / (gm7 * rob))
-        + (cb + cc) / gm7 * (1 + roa / ro7)
-        + rl * (cl + cc) * (1 + 1 / (gm7 * ro7) + 1 / (gm7 * rob) + roa / (gm7 * rob * ro7))
+        ta * (1 + 1 / (gm7 * rob) + 1 / (gm7 * ro7))
+        + tb / (gm7 * rob) * (1 + roa / ro7)
+        + tl * (1 + 1 / (gm7 * rob) + 1 / (gm7 * ro7) + roa / (gm7 * rob * ro7))
+        + rl * cc * (1 + 1 / (gm7 * rob) + 1 / (gm7 * ro7) + roa / (gm7 * rob * ro7))
+        + gm5 * rl * roa * cc * (1 + 1 / (gm7 * ro7) + 1 / (gm5 * gm7 * rl * roa) + 1 / (gm5 * gm7 * ro7 * rl))
     )
     a2 = (
-        ca * (cb + cc) * roa / gm7
-        + (cb * cl + cb * cc + cl * cc) * rl / gm7 * (1 + roa / ro7)
-        + (cl + cc) * ca * roa * rl * (1 + 1 / (gm7 * ro7) + 1 / (gm7 * rob))
+        tb * tl * (roa / (gm7 * rob * ro7) + 1 / (gm7 * rob))
+        + tb * rl * cc * (roa / (gm7 * rob * ro7) + 1 / (gm7 * rob))
+        + ta * tl * (1 + 1 / (gm7 * rob) + 1 / (gm7 * ro7))
+        + ta * rl * cc * (1 + 1 / (gm7 * rob) + 1 / (gm7 * ro7) + 1 / (gm7 * rl))
+        + tl * roa * cc * (1 / (gm7 * ro7) + 1 / (gm7 * roa))
+        + tb * ta / (gm7 * rob)
     )
-    a3 = (cl * cb * ca + cc * cb * ca + cl * cc * ca) * roa * rl / gm7
+    a3 = ta * (cb * tl + cb * rl * cc + tl * cc) / gm7
     g = gm1 * gm5 * roa * rl
-    n0 = 1 + 1 / (gm7 * ro7) + 1 / (gm7 * rob)
-    n1 = (cb + cc) / gm7 - cc / (gm5 * gm7 * ro7)
+    n0 = 1 + 1 / (gm7 * ro7)
+    n1 = -(roa + ro7) * cc / (gm5 * roa * gm7 * ro7)
+    n2 = -ca * cc / (gm5 * gm7)
 
+    zeros = sorted((complex(root) for root in np.roots([n2, n1, n0])), key=lambda root: root.real)
     poles = tuple(sorted((complex(root) for root in np.roots([a3, a2, a1, a0])), key=abs))
-    return Ota(gain=g * n0 / a0, zero=complex(-n0 / n1), poles=poles)
+    return g * n0 / a0, tuple(zeros), poles

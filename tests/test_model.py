@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.filter import BOLTZMANN, Bank, Passives, corner_hz, integrated_rms, output_noise, response
-from model.ota import Ota, current_buffer_gain, fit_gain
+from model.ota import Ota, fit_gain, folded_cascode_gain
 
 # unequal values, so a capacitor off by 2 or r2 and r3 exchanged shows
 PASSIVES = Passives(r1=15.0e3, rq=12.0e3, r2=14.0e3, r3=19.0e3)
@@ -145,17 +145,23 @@ def test_fit_rejects_garbage():
         fit_gain(FREQUENCY, h)
 
 
-def test_current_buffer_approximations():
-    # gm7 large enough for the widely spaced poles of (3) and (31)
-    values = dict(gm1=1e-3, gm5=4e-3, gm7=0.2, ro7=200e3, roa=300e3, rob=200e3, rl=50e3,
-                  ca=0.5e-12, cb=0.2e-12, cc=1.8e-12, cl=6e-12)
-    ota = current_buffer_gain(**values)
+def test_folded_cascode_approximations():
+    values = dict(gm1=0.6e-3, gm5=3e-3, gm7=4e-3, ro7=100e3, roa=150e3, rob=60e3, rl=40e3,
+                  ca=0.25e-12, cb=0.2e-12, cc=1.8e-12, cl=6e-12)
     v = values
-    assert ota.zero.real == pytest.approx(-v["gm7"] / (v["cb"] + v["cc"]), rel=0.05)
-    assert ota.poles[0].real == pytest.approx(-1 / (v["gm5"] * v["rl"] * v["roa"] * v["cc"]), rel=0.05)
-    series = v["cl"] * v["cc"] / (v["cl"] + v["cc"])
-    assert ota.poles[1].real == pytest.approx(-v["gm5"] * v["cc"] / ((v["cl"] + v["cc"]) * v["ca"]), rel=0.05)
-    assert ota.poles[2].real == pytest.approx(-v["gm7"] / (series + v["cb"]), rel=0.05)
+    gain, zeros, poles = folded_cascode_gain(**values)
+    assert gain == pytest.approx(v["gm1"] * v["gm5"] * v["roa"] * v["rl"], rel=0.05)
+
+    # (56) and (57), a pair of zeros either side of the origin
+    magnitude = math.sqrt(v["gm7"] * v["gm5"] / (v["ca"] * v["cc"]))
+    assert zeros[0].real == pytest.approx(-magnitude, rel=0.05)
+    assert zeros[1].real == pytest.approx(magnitude, rel=0.05)
+    assert abs(zeros[1]) < abs(zeros[0])
+
+    # (28), and (58) for a complex pair
+    assert poles[0].real == pytest.approx(-1 / (v["gm5"] * v["rl"] * v["roa"] * v["cc"]), rel=0.05)
+    assert poles[1].imag != 0
+    assert abs(poles[1]) == pytest.approx(math.sqrt(v["gm7"] * v["gm5"] / (v["ca"] * v["cl"])), rel=0.2)
 
 
 def test_bank_from_admittances():
