@@ -92,11 +92,14 @@ def simulate(env, workdir, log):
             file=log,
         )
 
-    amp_runs = blocks.amps(env, workdir, code)
-    otas = [
-        Ota.from_runs(run.frequency, run.gain, run.input_admittance, run.output_impedance, run.noise_frequency, run.output_noise)
-        for run in amp_runs
-    ]
+    otas = []
+    for index, run in enumerate(blocks.amps(env, workdir, code), start=1):
+        try:
+            otas.append(
+                Ota.from_runs(run.frequency, run.gain, run.input_admittance, run.output_impedance, run.noise_frequency, run.output_noise)
+            )
+        except ValueError as error:
+            raise ValueError(f"ota{index}: {error}") from None
 
     transistor = blocks.transistor_filter(env, workdir, code)
     return code, resistors, banks, otas, transistor

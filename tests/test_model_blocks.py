@@ -2,7 +2,6 @@ import math
 import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from model import bench, blocks
