@@ -74,7 +74,15 @@ class Ota:
         if frequency[-1] < FIT_HIGHEST_HZ:
             raise ValueError(f"amp ac sweep ends at {frequency[-1]:g} Hz, below {FIT_HIGHEST_HZ:g} Hz")
         band = frequency <= FIT_HIGHEST_HZ
-        dc_gain, zero, poles = fit_gain(frequency[band], gain[band])
+        try:
+            dc_gain, zero, poles = fit_gain(frequency[band], gain[band], poles=3)
+        except ValueError as error:
+            # with p2 and p3 real, p3 can lie so far out, as (31) has it for a large gm7,
+            # that the band does not show it and the third pole lands anywhere
+            try:
+                dc_gain, zero, poles = fit_gain(frequency[band], gain[band], poles=2)
+            except ValueError:
+                raise error from None
 
         # input capacitance at the filter's corner
         omega = 2 * np.pi * frequency

@@ -118,6 +118,25 @@ def test_ota_from_runs():
     assert ota.input_noise_at([1e4, 2e6]) == pytest.approx([10e-9, 10e-9], rel=1e-3)
 
 
+def test_ota_from_runs_falls_back_to_two_poles():
+    # a far zero of the other sign, which three poles can only meet with one in the right half plane
+    poles = (-2 * math.pi * 35e3, -2 * math.pi * 330e6)
+    frequency = FREQUENCY
+    s = 2j * math.pi * frequency
+    gain = synthetic(frequency, 1900.0, 2 * math.pi * 430e6, poles) * (1 + s / (2 * math.pi * 3e9))
+    band = frequency <= 200e6
+    with pytest.raises(ValueError, match="right half plane"):
+        fit_gain(frequency[band], gain[band], poles=3)
+
+    noise_frequency = np.logspace(3, 7, 41)
+    ota = Ota.from_runs(frequency, gain, s * 0.6e-12, np.full_like(s, 50e3), noise_frequency, np.full(41, 1e-6))
+    assert len(ota.poles) == 2
+    assert ota.gain == pytest.approx(1900.0, rel=1e-4)
+    assert abs(ota.poles[0]) == pytest.approx(2 * math.pi * 35e3, rel=1e-3)
+    assert abs(ota.poles[1]) == pytest.approx(2 * math.pi * 330e6, rel=0.1)
+    assert np.max(np.abs(ota.gain_at(frequency[band]) / gain[band] - 1)) < 0.01
+
+
 @pytest.mark.parametrize("damage", ["empty", "nan", "short", "inverted", "unsorted", "zero_noise"])
 def test_ota_from_bad_runs(damage):
     frequency, gain, admittance, impedance, noise_frequency, output_noise = runs()
