@@ -3,10 +3,12 @@ VENV := build/venv
 CONFIG := signoff/filter.toml
 BENCH ?= response
 CORNER ?= tt
+SWEEPS ?= drift
+PLOTS ?= drift
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim stepcheck clean layout layout-png crossings crossings-schematic
+.PHONY: all venv test signoff sim stepcheck clean layout layout-png crossings crossings-schematic datasheet datasheet-plots
 
 all: test signoff
 
@@ -55,3 +57,14 @@ crossings: venv layout
 
 crossings-schematic: venv
 	benches/crossings.sh --schematic
+
+# transistor sweeps of the datasheet into doc/data, and its plots from those files, outside CI
+datasheet: venv layout
+	$(VENV)/bin/python datasheet/sweep.py $(SWEEPS)
+
+$(VENV)/plots: $(VENV)/done
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
+datasheet-plots: $(VENV)/plots
+	$(VENV)/bin/python datasheet/plots.py $(PLOTS)
