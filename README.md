@@ -80,7 +80,7 @@ make test      # tests of the trim procedure (creates build/venv with numpy and 
 make signoff   # builds the amp's layout, then signoff run on signoff/filter.toml and signoff/amp.toml
 ```
 
-The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores).
+The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (the drift of the trimmed corner, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
@@ -92,6 +92,7 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 | KLayout, netgen | DRC and LVS of the amp, run by signoff; KLayout's Python draws the layout picture |
 | signoff | the sign-off of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. |
 | Python 3 with numpy, pytest | trim procedure and its tests, installed into `build/venv` from PyPI |
+| matplotlib | datasheet plots, installed into `build/venv` from PyPI by `make datasheet-plots` |
 | make | targets |
 
 ## Ports
@@ -118,6 +119,7 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 | layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
-| tests/ | tests of the trim procedure and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
+| datasheet/ | sweeps of the datasheet (`sweep.py`) and its plots (`plots.py`) |
+| tests/ | tests of the trim procedure, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the filter and the amp, the locked limits and the pending list |
-| doc/ | design review table, design failures, crossing runs and the layout picture |
+| doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout picture, and in doc/data/ the sweep results behind the datasheet |
