@@ -4,7 +4,7 @@ CONFIG := signoff/filter.toml
 BENCH ?= response
 CORNER ?= tt
 SWEEPS ?= drift
-PLOTS ?= drift
+PLOTS ?= drift trim noise responses
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

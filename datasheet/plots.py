@@ -111,8 +111,100 @@ def draw_drift(rows, path):
     return figure
 
 
+# corner against code
+
+TRIM_POINTS = ["tt", "ss", "ff"]
+
+
+def draw_trim(rows, path):
+    good, failed = split_failures(rows)
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    colors = dict(zip(TRIM_POINTS, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
+    for point in TRIM_POINTS:
+        mine = [row for row in good if row["point"] == point]
+        if not mine:
+            raise PlotError(f"{path.name} holds no run at {point}")
+        codes = [number(row, "code", path) for row in mine]
+        model = [number(row, "model_fc_hz", path) / 1e6 for row in mine]
+        axes.plot(codes, model, "-", color=colors[point], linewidth=1.2, label=f"{point}, model")
+        measured = [(number(row, "code", path), number(row, "transistor_fc_hz", path) / 1e6) for row in mine if row["transistor_fc_hz"]]
+        if measured:
+            axes.plot(*zip(*measured), "o", color=colors[point], markersize=5, fillstyle="none", label=f"{point}, transistors")
+    for limit in (2.0 * (1 - LIMIT_PCT / 100), 2.0 * (1 + LIMIT_PCT / 100)):
+        axes.axhline(limit, color="black", linestyle="-.", linewidth=0.9)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("-3 dB corner (MHz)")
+    axes.grid(True, linewidth=0.4, alpha=0.5)
+    axes.legend(fontsize=7, ncol=3, loc="upper right")
+    note_failures(axes, failed, path.name)
+    figure.tight_layout()
+    return figure
+
+
+# output noise density
+
+NOISE_POINT = "tt temp=85"
+
+
+def draw_noise(rows, path):
+    good, failed = split_failures(rows)
+    mine = [row for row in good if row["point"] == NOISE_POINT]
+    if not mine:
+        raise PlotError(f"{path.name} holds no run at {NOISE_POINT}")
+    frequency = [number(row, "frequency_hz", path) for row in mine]
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    curves = [
+        ("transistor_v2_hz", "transistors, .noise", "-", 2.5, "lightgray"),
+        ("model_v2_hz", "model, total", "--", 1.2, "black"),
+        ("resistors_v2_hz", "model, resistors and switches", "-", 1.0, "tab:blue"),
+        ("ota1_v2_hz", "model, OTA1", "-", 1.0, "tab:red"),
+        ("ota2_v2_hz", "model, OTA2", "-", 1.0, "tab:orange"),
+        ("source_v2_hz", "model, 1 kOhm source", "-", 1.0, "tab:green"),
+    ]
+    for column, label, style, width, color in curves:
+        density = [1e9 * math.sqrt(number(row, column, path)) for row in mine]
+        axes.loglog(frequency, density, style, linewidth=width, color=color, label=label)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential output noise (nV/rtHz)")
+    axes.set_title(f"{NOISE_POINT.replace('temp=', '')} C, trim code", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    axes.legend(fontsize=7, loc="lower left")
+    note_failures(axes, failed, path.name)
+    figure.tight_layout()
+    return figure
+
+
+# responses at three codes
+
+def draw_responses(rows, path):
+    good, failed = split_failures(rows)
+    mine = [row for row in good if row["point"] == "tt"]
+    if not mine:
+        raise PlotError(f"{path.name} holds no run at tt")
+    frequency = [number(row, "frequency_hz", path) for row in mine]
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for color, code in zip(colors, (0, 12, 31)):
+        axes.semilogx(frequency, [number(row, f"transistor_code{code}_db", path) for row in mine], "-", color=color, linewidth=2.0, label=f"code {code}, transistors")
+        axes.semilogx(frequency, [number(row, f"model_code{code}_db", path) for row in mine], "--", color="black", linewidth=0.8)
+    axes.axhline(-3.01, color="black", linestyle="-.", linewidth=0.9)
+    axes.plot([], [], "--", color="black", linewidth=0.8, label="model")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain relative to 100 kHz (dB)")
+    axes.set_title("tt, 1.8 V, 27 C", fontsize=9)
+    axes.set_ylim(-30, 3)
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    axes.legend(fontsize=7, loc="lower left")
+    note_failures(axes, failed, path.name)
+    figure.tight_layout()
+    return figure
+
+
 PLOTS = {
     "drift": Plot("drift.csv", "drift.png", ["corner", "code", "temp_c", "vdd_v", "error_pct", "status"], draw_drift),
+    "trim": Plot("codes.csv", "trim.png", ["point", "status", "code", "model_fc_hz", "transistor_fc_hz"], draw_trim),
+    "noise": Plot("noise.csv", "noise.png", ["point", "status", "frequency_hz", "transistor_v2_hz", "model_v2_hz"], draw_noise),
+    "responses": Plot("responses.csv", "responses.png", ["point", "status", "frequency_hz"], draw_responses),
 }
 
 

@@ -15,7 +15,7 @@ CONFIG = "signoff/filter.toml"
 RUNS = ROOT / "build/datasheet"
 DATA = ROOT / "doc/data"
 RUN_TIMEOUT = 900
-DESIGN_PATHS = ["spice", "benches", "layout", "trim", "signoff/*.toml"]
+DESIGN_PATHS = ["spice", "benches", "layout", "trim", "model", "signoff/*.toml"]
 
 TARGET_MHZ = 2.0
 CORNERS = ["tt", "ss", "ff", "ss_lowrc", "ff_highrc"]
@@ -26,6 +26,19 @@ SUPPLIES = [1.62, 1.8, 1.98]
 CODES = {"high": 0, "typical": 12, "low": 31}
 
 MODEL_FILES = ["codes.csv", "noise.csv", "responses.csv"]
+
+# the configuration's corners, the crossings of benches/crossings.sh, and typical at 85 C for noise
+MODEL_POINTS = [(corner, {}) for corner in CORNERS] + [
+    ("ff", {"vdd": 1.62}),
+    ("ss", {"temp": 85}),
+    ("ff", {"temp": -40}),
+    ("tt", {"temp": 85}),
+]
+MODEL_KEEP = {
+    "codes.csv": {"tt", "ss", "ff", "ss_lowrc", "ff_highrc", "ff vdd=1.62", "ss temp=85", "ff temp=-40", "tt temp=85"},
+    "noise.csv": {"tt", "tt temp=85", "ss temp=85", "ff", "ff_highrc"},
+    "responses.csv": {"tt"},
+}
 
 
 class SweepError(RuntimeError):
@@ -241,17 +254,21 @@ def read_model_csv(path):
     return table[0], table[1:]
 
 
+def point_name(corner, settings):
+    return " ".join([corner] + [f"{key}={value:g}" for key, value in settings.items()])
+
+
 def sweep_model(config, jobs):
     if not has_bench(config, "model"):
         raise SweepError(f"{CONFIG} has no model bench yet, so codes.csv, noise.csv and responses.csv cannot be made")
-    for corner in CORNERS:
+    for corner, _ in MODEL_POINTS:
         corner_of(config, corner)
     revision = design_revision()
 
-    def work(corner):
-        out = RUNS / "model" / corner
+    def work(corner, settings):
+        out = RUNS / "model" / point_name(corner, settings).replace(" ", "_")
         try:
-            run_signoff("model", corner, {}, out)
+            run_signoff("model", corner, settings, out)
             found = {name: sorted((out / "spec").rglob(name)) for name in MODEL_FILES}
             for name, paths in found.items():
                 if len(paths) != 1:
@@ -260,25 +277,28 @@ def sweep_model(config, jobs):
         except RunFailed as error:
             return None, f"failed: {error}"
 
-    results = run_points([(corner,) for corner in CORNERS], work, jobs)
+    results = run_points(MODEL_POINTS, work, jobs)
 
     for name in MODEL_FILES:
         headers = {tuple(tables[name][0]) for tables, _ in results if tables}
         if len(headers) > 1:
-            raise SweepError(f"the model bench wrote {name} with unequal columns at different corners: {sorted(headers)}")
+            raise SweepError(f"the model bench wrote {name} with unequal columns at different points: {sorted(headers)}")
         header = list(headers.pop()) if headers else []
         table = []
-        for corner, (tables, status) in zip(CORNERS, results):
+        for (corner, settings), (tables, status) in zip(MODEL_POINTS, results):
+            label = point_name(corner, settings)
+            if label not in MODEL_KEEP[name]:
+                continue
             if tables:
-                table += [[corner, status, *row] for row in tables[name][1]]
+                table += [[label, status, *row] for row in tables[name][1]]
             else:
-                table.append([corner, status] + [""] * len(header))
+                table.append([label, status] + [""] * len(header))
         comments = [
-            f"made by datasheet/sweep.py model (make datasheet SWEEPS=model): {name} of signoff sim signoff/filter.toml model --corner CORNER, "
-            "one run for each corner, the model's own columns after corner and status",
-            f"design at commit {revision}",
+            f"made by datasheet/sweep.py model (make datasheet SWEEPS=model): {name} of signoff sim signoff/filter.toml model --corner CORNER "
+            "[--at KEY=VALUE], one run for each point, the model bench's own columns after point and status",
+            f"design at commit {revision}, {netlists(config)}",
         ]
-        write_csv(DATA / name, comments, ["corner", "status", *header], table)
+        write_csv(DATA / name, comments, ["point", "status", *header], table)
     return sum(tables is None for tables, _ in results)
 
 

@@ -64,8 +64,9 @@ def write_csv(path, header, rows):
 
 def ota_figures(name, ota):
     figures = {f"{name}_gain_db": 20 * math.log10(ota.gain)}
+    # signed as in the s-plane, so a right-half-plane zero prints positive
     if ota.zero is not None:
-        figures[f"{name}_zero_mhz"] = abs(ota.zero) / (2 * math.pi) / 1e6
+        figures[f"{name}_zero_mhz"] = ota.zero.real / (2 * math.pi) / 1e6
     poles = sorted(ota.poles, key=abs)
     if len(poles) < 2:
         raise ValueError(f"{name} has {len(poles)} poles, the figures need two")
