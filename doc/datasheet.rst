@@ -1,7 +1,7 @@
 PauBasebandTrim datasheet
 =========================
 
-PauBasebandTrim is a fully differential second-order Butterworth low-pass filter (Q = 0.707) for the baseband of a low-IF receiver, placed as a hard macro on SKY130 (sky130A). It is an active-RC Tow-Thomas biquad with two identical two-stage OTAs. Each OTA returns its Miller capacitors through the common-gate cascode of its first-stage load (Ahuja compensation), which removes the right-half-plane zero of plain Miller compensation. Each of the four integrator capacitors carries a 5-bit binary bank, and one shared code on pins trims the -3 dB corner to 2.0 MHz in production.
+PauBasebandTrim is a fully differential second-order Butterworth low-pass filter (Q = 0.707) for the baseband of a low-IF receiver, placed as a hard macro on SKY130 (sky130A). It is an active-RC Tow-Thomas biquad with two identical two-stage OTAs. Each OTA returns its Miller capacitors through the common-gate cascode of its first stage (Ahuja compensation). The input pair drains into the source of that cascode, so the amp is the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers", and its gain keeps a right-half-plane zero at 398 to 588 MHz (model bench, extracted amp), well above the loop crossovers of 59 to 91 MHz. Each of the four integrator capacitors carries a 5-bit binary bank, and one shared code on pins trims the -3 dB corner to 2.0 MHz in production.
 
 ::
 
@@ -96,11 +96,13 @@ Each figure below names its source and the run that made it. The sources are:
 
 The runs are:
 
-- Filter sign-off. ``signoff run signoff/filter.toml`` on the design at commit 55680ff, at the five corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). The worst corner is given. Its verdict is SIGNOFF OPEN, because the model agreement row waits for the model bench. The crossovers and gain margins are printed by its ``loop`` testbench and are not rows.
-- Amp sign-off. ``signoff run signoff/amp.toml`` on the same design, with the amp alone at tt, ss and ff. Its verdict is SIGNOFF PASS.
-- Drift sweep. ``make datasheet``, which runs ``datasheet/sweep.py drift`` on the same design (Drift of the trimmed corner).
+- Filter sign-off. ``signoff run signoff/filter.toml --release`` on this revision, at the five corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). The worst corner is given. The crossovers and gain margins are printed by its ``loop`` testbench and are not rows.
+- Amp sign-off. ``signoff run signoff/amp.toml --release`` on the same revision, with the amp alone at tt, ss and ff.
+- Drift sweep. ``make datasheet``, which runs ``datasheet/sweep.py drift`` (Drift of the trimmed corner).
+- Model sweep. ``make datasheet SWEEPS=model``, which runs the ``model`` testbench at the five corners and four crossings (Untrimmed spread, Trim step against code, Output noise density).
 
-Both sign-offs were run outside CI, with no copy of the locked limits beside the checkout, so signoff did not compare the limits with the locked copy in these runs.
+Both sweeps ran on the design files of this revision. The verdicts of both sign-offs are given in the README.
+
 
 .. list-table::
    :header-rows: 1
@@ -246,13 +248,27 @@ Both sign-offs were run outside CI, with no copy of the locked limits beside the
      - met
      - extracted amp
      - filter sign-off
-   * - Model corner against the transistors
+   * - Model corner against the transistors, at the trim code
      - at most 2%
-     - none
-     -
-     - open, not run
+     - 0.0053%
+     - ff
+     - met
+     - model against extracted amp
+     - filter sign-off
+   * - Smallest fall of the model's corner from one code to the next
+     - at least 0.5%
+     - 1.252%
+     - ss_lowrc
+     - met
      - model
-     - none, the model is not built yet
+     - filter sign-off
+   * - Largest fall of the model's corner from one code to the next
+     - at most 3%
+     - 2.166%
+     - ss
+     - met
+     - model
+     - filter sign-off
 
 The noise stretch goal of 100 uVrms is missed at every corner (132.9 to 138.8 uVrms). ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise on the transistor netlist.
 
@@ -306,22 +322,144 @@ The part is trimmed once at 27 C and then runs over the whole temperature and su
 
 Each range spans the three supplies. At 27 C every point lies inside ±3% of 2.0 MHz (-2.28 to +2.64%). Against its own 27 C figure at the same supply, the corner rises by 2.2 to 2.9% at -40 C and falls by 3.0 to 3.4% at 85 C. Supply moves it by less than 0.4% except at ss_lowrc and -40 C, where it rises by 0.9% from 1.62 to 1.8 V. At tt, 27 C and 1.8 V the sweep gives 2.0069 MHz, the figure of the filter sign-off.
 
-14 of the 45 points leave ±3% of 2.0 MHz. These are tt at -40 C and 1.8 or 1.98 V, ss and ff_highrc at 85 C, and ff and ss_lowrc at -40 C, at every supply. The specification holds the corner after trim at 27 C only, so no row of the sign-off covers this drift. Even a part trimmed to exactly 2.0 MHz at 27 C would fall by 3.0 to 3.4% at 85 C and leave the window there. The share of each block in the drift has not been separated.
+14 of the 45 points leave ±3% of 2.0 MHz. These are tt at -40 C and 1.8 or 1.98 V, ss and ff_highrc at 85 C, and ff and ss_lowrc at -40 C, at every supply. The specification holds the corner after trim at 27 C only, so no row of the sign-off covers this drift. Even a part trimmed to exactly 2.0 MHz at 27 C would fall by 3.0 to 3.4% at 85 C and leave the window there. The drift is the resistors' temperature coefficient. From 27 to 85 C at tt the model bench's block runs give R2 and R3 3.3% higher and the bank at code 12 0.1% higher, and the corner falls by 3.3%.
 
 Untrimmed spread
 ----------------
 
-The spread of the corner at the design code over process, supply, temperature and passives will come from the model bench, checked against the transistor filter at codes 0, 12 and 31. This sweep has not been run yet, because the model bench is not built.
+The ``model`` testbench runs the transistor filter at codes 0, 12 and 31 with the amp extracted. The model sweep ran it at the five sign-off corners and at the crossings of ``benches/crossings.sh`` (ff at 1.62 V, ss at 85 C, ff at -40 C), and at tt and 85 C. The table gives the transistor corners, from ``doc/data/codes.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code 0 (MHz)
+     - Code 12 (MHz)
+     - Code 31 (MHz)
+   * - tt, 1.8 V, 27 C
+     - 2.5252
+     - 2.0069
+     - 1.5150
+   * - tt, 1.8 V, 85 C
+     - 2.4404
+     - 1.9415
+     - 1.4669
+   * - ss, 1.62 V, -40 C, passives high
+     - 2.0398
+     - 1.6069
+     - 1.2060
+   * - ss, 1.62 V, 85 C, passives high
+     - 1.9165
+     - 1.5176
+     - 1.1420
+   * - ff, 1.98 V, 85 C, passives low
+     - 3.2298
+     - 2.5790
+     - 1.9552
+   * - ff, 1.62 V, 85 C, passives low
+     - 3.2305
+     - 2.5779
+     - 1.9537
+   * - ff, 1.98 V, -40 C, passives low
+     - 3.4373
+     - 2.7417
+     - 2.0767
+   * - ss_lowrc, 1.62 V, -40 C, passives low
+     - 3.4861
+     - 2.7665
+     - 2.0915
+   * - ff_highrc, 1.98 V, 85 C, passives high
+     - 1.8895
+     - 1.4958
+     - 1.1249
+
+At the design code 12 the corner spreads from 1.4958 MHz (ff_highrc) to 2.7665 MHz (ss_lowrc), -25.2% to +38.3% of 2.0 MHz. The passives and the temperature set most of it. At the same passives and temperature the transistor corner moves it by 0.9 to 1.5% (ss_lowrc against ff at -40 C, ss at 85 C against ff_highrc).
 
 Trim step against code
 ----------------------
 
-The corner at each of the 32 codes, and the step between adjacent codes, will come from the model bench at each corner. This sweep has not been run yet, because the model bench is not built.
+The model gives the corner at all 32 codes from the block runs of each point. Each step from one code to the next lowers the corner by 1.25% (code 30 to 31) to 2.17% (code 0 to 1, ss) of its value at every point, so the corner falls monotonically with the code, and the nearer code of the search lies within about 1.1% of the target wherever the range reaches it. Codes 0 to 31 span a factor of 1.65 to 1.69 in corner. The transistor points at codes 0, 12 and 31 lie within 0.09% of the model at every point (largest at ff, 1.62 V, code 0). The model's amps are fitted under their load at the trim code, so its error grows a little away from that code.
+
+.. image:: trim.png
+   :alt: corner against trim code at tt, ss and ff, model and transistor points
+
+.. image:: responses.png
+   :alt: responses at codes 0, 12 and 31 at tt, transistors and model
 
 Output noise density
 --------------------
 
-The integrated output noise is given under Results. The output noise density against frequency will come from the model bench. This sweep has not been run yet, because the model bench is not built.
+The ``model`` testbench runs .noise on the transistor filter at the trim code, and the model splits the same density into its sources. Both are in ``doc/data/noise.csv``. The plot is at tt and 85 C, code 12.
+
+.. image:: noise.png
+   :alt: differential output noise density at tt, 85 C, transistors and model with its parts
+
+The density is 286 nV/rtHz at 10 kHz, 127 nV/rtHz at 100 kHz and 93 nV/rtHz at 1 MHz (tt, 85 C, .noise). Below 1 MHz the flicker noise of OTA1's input pair leads, and near the corner the resistors and switches take an equal share. The integrals from 10 kHz to 2 MHz are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point, 85 C
+     - .noise (uVrms)
+     - Model (uVrms)
+     - Resistors and switches
+     - Both OTAs
+     - 1 kOhm source
+   * - tt, 1.8 V, code 12
+     - 135.94
+     - 135.96
+     - 82.75
+     - 107.55
+     - 8.30
+   * - ss, 1.62 V, code 0
+     - 138.82
+     - 138.83
+     - 88.00
+     - 107.06
+     - 8.35
+   * - ff, 1.98 V, code 31
+     - 132.87
+     - 132.90
+     - 76.54
+     - 108.33
+     - 8.23
+   * - ff_highrc, 1.98 V, code 0
+     - 138.77
+     - 138.79
+     - 88.35
+     - 106.71
+     - 8.32
+
+The parts add in power. The 100 uVrms stretch goal is out of reach for this design. At ss and 85 C the resistors and switches alone give 88 uVrms, which leaves 47 uVrms for both amps, less than half of their present share. Lower resistances would need larger banks for the same corner, and quieter amps larger input pairs, which the area and current of this design do not allow.
+
+Model
+-----
+
+The model (``model/``) solves the biquad by nodal analysis with each amp as its measured gain under its own filter load, one zero and three poles fitted from 1 kHz to 200 MHz (two poles where the third lies beyond that band), its input capacitance and its output impedance, each bank as its series capacitance, switch resistance and two shunt capacitances at 2 MHz, and the kit resistors at the corner. The ``model`` testbench makes those block runs through signoff at each corner and compares the model with the transistor filter. At tt it fits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amp
+     - DC gain
+     - p1
+     - p2
+     - Zero
+     - Input capacitance
+   * - OTA1
+     - 64.4 dB
+     - 51.4 kHz
+     - 393 MHz
+     - +504 MHz
+     - 645 fF
+   * - OTA2
+     - 68.1 dB
+     - 33.6 kHz
+     - 342 MHz
+     - +499 MHz
+     - 647 fF
+
+The zero lies in the right half plane at every point (398 to 588 MHz), as equation (38) of Appendix B of the reference above gives for the folded arrangement. The left-half-plane zero of that equation does not show below 200 MHz.
 
 Layout
 ------
@@ -335,4 +473,4 @@ Only the amp is drawn. It measures 23,453 um2 (signoff's ``amp.area_um2``, the b
 Reproduction
 ------------
 
-The drift sweep runs with ``make datasheet`` (about 5 minutes on three cores) and its plot with ``make datasheet-plots``, which draws from the committed data alone. The sweeps are not part of CI. ``make datasheet SWEEPS=model`` stops with an error until the model bench exists.
+The drift sweep runs with ``make datasheet`` (about 5 minutes on three cores), the model sweep with ``make datasheet SWEEPS=model`` (about 2.5 minutes on seven cores), and the plots with ``make datasheet-plots``, which draws from the committed data alone. The sweeps are not part of CI.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, and E1 from the first run on the extracted amp. Status is the state of the design as last signed off (``signoff run signoff/filter.toml``, amp extracted from its layout, bias and banks as schematics, five corners), unless it names another run.
+The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, and M1 and M2 from building the model and the datasheet. Status is the state of the design as last signed off (``signoff run signoff/filter.toml``, amp extracted from its layout, bias and banks as schematics, five corners), unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -85,4 +85,15 @@ The plan of the filter was read against the specification before any circuit was
      - xrs3 is now 25 units of the sink resistor xr61 in series, in the schematic and in the layout alike, with the diode at 1:25, so the ratio holds with every head counted at every corner.
      - row output_cm_mismatch with the amp extracted
      - Met: 0.5 to 2.9 mV over the ten samples, nominal below 0.05 mV.
-
+   * - M1
+     - The plan takes the amp as Section II-B of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers", with one left-half-plane zero gm7/(CB+Cc) near 300 MHz (Appendix A). The NMOS pair drains into node B, the source of the PMOS cascode, so the amp is the folded arrangement of Section II-C, whose gain (equation (38) of Appendix B) has a zero in each half plane near the square root of gm7 gm5/(CA Cc). The fit of each loaded amp puts its zero in the right half plane at 398 to 588 MHz at every corner and crossing, on the schematic and the extracted amp alike.
+     - minor
+     - No change to the amp. The zero adds its phase lag at the loop crossovers (59 to 91 MHz), which the ``loop`` bench measures on the transistors, and the margins hold. The model fits its one zero free in either half plane, and the README and the datasheet now cite Section II-C.
+     - ``loop`` bench rows, ``model`` bench figures ota1_zero_mhz and ota2_zero_mhz
+     - Margins met as in R1. Zero at +398 to +588 MHz (``make datasheet SWEEPS=model``, extracted).
+   * - M2
+     - A part trimmed at 27 C leaves the ±3% window over temperature. Against its own 27 C figure the corner rises 2.2 to 2.9% at -40 C and falls 3.0 to 3.4% at 85 C, so 14 of 45 points of the five corners at -40, 27 and 85 C and three supplies fall outside (worst -5.53% at ff_highrc and +5.55% at ss_lowrc).
+     - moderate for a user, no row
+     - None in this design. The specification holds the trimmed corner at 27 C only. The drift is the resistors' temperature coefficient. From 27 to 85 C at tt, R2 and R3 rise by 3.3% and the bank at code 12 by 0.1% (``model`` bench block runs), while the corner falls by 3.3%. A trim at one temperature cannot follow it, and the datasheet states the drift.
+     - ``make datasheet`` drift sweep, datasheet section Drift of the trimmed corner
+     - Recorded, not a sign-off row.

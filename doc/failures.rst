@@ -104,6 +104,16 @@ Zero-area capacitor in the integrator bench
 
 The ``integrator`` bench first placed the code's units as a capacitor of their own beside the fixed plates. At code 0 that device had no area, and the kit's mismatch term, which divides by the square root of the area, stopped ngspice with ``c = -nan``. The feedback capacitor is now one device per side with the area of the fixed plates and the code's units together, which the kit's MIM model treats the same way.
 
+Amp fit past the loop band
+--------------------------
+
+The model first fitted each loaded amp from 1 kHz to 5 GHz with one zero and three poles, and the fit failed with a negative DC gain (tt, working deck of the loaded amp). Above about 300 MHz the drawn amp has more poles and zeros than that form holds. Its phase runs on to -340 degrees while its gain levels off near -29 dB. The fit now stops at 200 MHz, twice the highest loop crossover, where it meets the measured gain within 0.1% at tt in the same deck.
+
+Third amp pole out of the fitted band
+-------------------------------------
+
+At ss_lowrc the three-pole fit of OTA1 placed its third pole in the right half plane at about 1.9 GHz, and the ``model`` bench stopped. There p2 and p3 are real and p3 lies far beyond 200 MHz, as (31) of Appendix A has it for a large gm7, so the band cannot show it. The model now falls back to two poles when the three-pole fit fails, and a test gives it such a response.
+
 Amp layout script
 -----------------
 

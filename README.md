@@ -1,6 +1,8 @@
 # PauBasebandTrim
 
-PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF radio receiver. It is a fully differential second-order Butterworth low-pass filter (Q = 0.707) built as an active-RC Tow-Thomas biquad, and production trim sets its -3 dB corner to 2.0 MHz with a 5-bit code on pins. Each of its two OTAs is a two-stage amplifier whose Miller capacitors return through the common-gate cascode of the first-stage load (Ahuja compensation), which removes the right-half-plane zero of plain Miller compensation.
+PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF radio receiver. It is a fully differential second-order Butterworth low-pass filter (Q = 0.707) built as an active-RC Tow-Thomas biquad, and production trim sets its -3 dB corner to 2.0 MHz with a 5-bit code on pins. Each of its two OTAs is a two-stage amplifier whose Miller capacitors return through the common-gate cascode of the first stage (Ahuja compensation). The input pair drains into that cascode's source, which makes the amp the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers". Its gain keeps a right-half-plane zero, at 398 to 588 MHz, well above the loop crossovers.
+
+The macro has no logic. The trim code is static on pins and the trim search runs on the tester, so there is no logic testbench, reset test or digital flow, and signoff reports its logic checks as not applicable. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  inp ─R1─┬──────────────┐            ┌─R2─┬──────────────┐
@@ -14,29 +16,31 @@ PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF
 
 ## Results
 
-Every figure below is from one `signoff run signoff/filter.toml` (and `signoff run signoff/amp.toml` for the last row) on this revision, with the amp extracted from its layout (capacitance only) and the bias tree and capacitor banks as schematics with junction areas and estimated wire loads. signoff labels such rows "met on the schematic", because not every block is drawn. Each figure is the worst of five corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), and the passive crossings ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). Each corner runs at the code that the 27 C trim chooses for its passives (0 high, 12 typical, 31 low).
+Every figure below is from one `signoff run signoff/filter.toml --release` (and `signoff run signoff/amp.toml --release` for the integrator row) on this revision. The amp is extracted from its layout (capacitance only), and the bias tree and capacitor banks are schematics with junction areas and estimated wire loads. signoff labels such rows "met on the schematic", because not every block is drawn. The model rows compare the Python model, fed from block runs of the same netlists, with the transistor filter. Each figure is the worst of five corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), and the passive crossings ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). Each corner runs at the code that the 27 C trim chooses for its passives (0 high, 12 typical, 31 low).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0069 MHz | tt | met |
-| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9552 to 2.0466 MHz | ff_highrc, ss_lowrc | met |
-| OTA1 in-loop phase margin | at least 55 deg | 75.4 deg | ss_lowrc | met |
-| OTA2 in-loop phase margin | at least 55 deg | 68.5 deg | ss_lowrc | met |
-| OTA1 common-mode loop phase margin | at least 45 deg | 63.2 deg | ff | met |
-| OTA2 common-mode loop phase margin | at least 45 deg | 60.4 deg | ff | met |
-| Output common-mode error, 1 Vppd | at most 20 mV | 0.04 mV | ff | met |
-| Output common-mode error, 10 mismatch samples | at most 20 mV | 2.9 mV | tt | met |
-| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.113 dB | ss_lowrc | met |
-| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -88.1 dBc | ff_highrc | met, stretch met |
-| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 138.8 µVrms | ss | met, stretch missed |
-| Supply current, idle | at most 3 mA at tt | 2.60 mA | tt | met |
-| Start-up, common mode within 20 mV | at most 10 µs | 2.13 µs | ss_lowrc | met |
-| Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 140 mV | ss | met |
-| Trim code (project rows) | 12 at tt, 0 at high and 31 at low passives | 12, 0, 31 | | met |
-| Amp phase margin in an integrator, amp alone | at least 55 deg | 69.9 deg | ff | met |
-| Model corner against the transistors | at most 2% | none | | open, no model yet |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0069 MHz | tt | extracted amp | met |
+| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9552 to 2.0466 MHz | ff_highrc, ss_lowrc | extracted amp | met |
+| OTA1 in-loop phase margin | at least 55 deg | 75.4 deg | ss_lowrc | extracted amp | met |
+| OTA2 in-loop phase margin | at least 55 deg | 68.5 deg | ss_lowrc | extracted amp | met |
+| OTA1 common-mode loop phase margin | at least 45 deg | 63.2 deg | ff | extracted amp | met |
+| OTA2 common-mode loop phase margin | at least 45 deg | 60.4 deg | ff | extracted amp | met |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.04 mV | ff | extracted amp | met |
+| Output common-mode error, 10 mismatch samples | at most 20 mV | 2.9 mV | tt | extracted amp | met |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.113 dB | ss_lowrc | extracted amp | met |
+| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -88.1 dBc | ff_highrc | extracted amp | met, stretch met |
+| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 138.8 µVrms | ss | extracted amp | met, stretch missed |
+| Supply current, idle | at most 3 mA at tt | 2.60 mA | tt | extracted amp | met |
+| Start-up, common mode within 20 mV | at most 10 µs | 2.13 µs | ss_lowrc | extracted amp | met |
+| Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 140 mV | ss | extracted amp | met |
+| Trim code (project rows) | 12 at tt, 0 at high and 31 at low passives | 12, 0, 31 | | extracted amp | met |
+| Amp phase margin in an integrator, amp alone | at least 55 deg | 69.9 deg | ff | extracted amp | met |
+| Model corner against the transistors, at the trim code | at most 2% | 0.0053% | ff | model against extracted amp | met |
+| Smallest fall of the model's corner from one code to the next (project row) | at least 0.5% | 1.252% | ss_lowrc | model | met |
+| Largest fall of the model's corner from one code to the next (project row) | at most 3% | 2.166% | ss | model | met |
 
-The loop-gain crossovers lie at 59 to 91 MHz and the differential gain margins at 10.5 to 12.4 dB in the same run. The noise stretch row of 100 µVrms is missed at every corner (132.9 to 138.8 µVrms). Open items are listed in `signoff/pending`, which CI prints.
+The loop-gain crossovers lie at 59 to 91 MHz and the differential gain margins at 10.5 to 12.4 dB in the same run. The noise stretch row of 100 µVrms is missed at every corner (132.9 to 138.8 µVrms). The model puts 88 µVrms of that at ss, 85 C in the resistors and switches alone, so the stretch goal is out of reach without larger banks and input pairs (datasheet, Output noise density). `signoff/pending`, which CI prints, is empty.
 
 The drawn amp measures 23,453 µm² (signoff's `amp.area_um2`, bounding box of `build/layout/amp.gds`) and passes KLayout's and Magic's DRC and netgen's LVS in `signoff run signoff/amp.toml`. Its extraction puts about 94 fF on each node A, 178 fF on each node B and 136 fF on each output.
 
@@ -56,6 +60,7 @@ The benches are plain ngspice decks in `benches/`, except the trim search, which
 | powerup | tran from every node at 0 V | `settle_us`, `idd_ma` |
 | headroom | op, ss only | `margin_mv`, how far `vcm` can fall in 10 mV steps before a device of either input pair, its tail or the CMFB amplifier leaves saturation |
 | trim | command | `fc_mhz` and `code`, the code that the tester's search chooses at 27 C and the corner there |
+| model | command | `fc_error_pct`, the model's corner against the transistor filter's at the trim code, `step_min_pct` and `step_max_pct` over the 32 codes, and the model's noise beside .noise |
 | integrator | ac, double injection, `signoff/amp.toml` | `pm_deg` of one amp closing A2's integrator alone, with crossover and gain margin |
 | powerup_high | tran from every node at vdd, not a sign-off row | `settle_us` |
 | powerup_late | tran, `vcm` and `iref` 5 µs after the supply, not a sign-off row | `settle_us` from their arrival |
@@ -66,6 +71,10 @@ The headroom bench cannot read the amp's devices once the amp is extracted, beca
 The codes that `benches/code.spice` gives each corner (0 at high passives, 12 at typical, 31 at low) are held by the rows `code_typical`, `code_high_passives` and `code_low_passives` on the trim bench's `code`, so a design change that moves the trim's choice fails CI.
 
 The loop bench cuts each amp's outputs at its pins inside the closed filter, with a series voltage source and a shunt current source on each output, injected in antiphase for the differential loop and in phase for the common-mode loop. The return ratio is T = (Tv Ti - 1)/(Tv + Ti + 2), and the margin is 180 degrees plus the wrapped phase of T at its last unity crossing. OTA1's return ratio is negative at DC, because with its output cut the rest of the filter forms a positive loop through OTA2, while OTA2's is positive. The bench checks both signs and prints no margin when one is wrong.
+
+## Model
+
+The model in `model/` solves the biquad of `spice/network.spice` by nodal analysis. Each amp is its gain under its own filter load (DC gain, one zero and three poles fitted from 1 kHz to 200 MHz, in the form of Appendix B of the reference above), with its input capacitance and output impedance. Each bank is its series capacitance, switch resistance and two shunt capacitances at 2 MHz, and the resistors are the kit's at the corner. The `model` command bench (`python3 -m model.bench`) makes those block runs through signoff's netlists at each corner, runs the transistor filter at the trim code and at codes 0, 12 and 31, and prints both. It predicts the corner at all 32 codes and splits the output noise into the resistors and switches, each amp and the 1 kΩ source. `tests/test_model.py` checks it against ideal amplifiers (ω0 and Q exactly), a hand-solved amp with a pole and a zero, and known fits, and `tests/test_model_blocks.py` checks the bench's readers.
 
 ## Trim procedure
 
@@ -80,7 +89,7 @@ make test      # tests of the trim procedure (creates build/venv with numpy and 
 make signoff   # builds the amp's layout, then signoff run on signoff/filter.toml and signoff/amp.toml
 ```
 
-The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (the drift of the trimmed corner, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 5 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 2.5 minutes on 7 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
@@ -119,7 +128,8 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 | layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
+| model/ | the model of errors and noise and its command bench |
 | datasheet/ | sweeps of the datasheet (`sweep.py`) and its plots (`plots.py`) |
-| tests/ | tests of the trim procedure, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the trim procedure, of the model and its bench's readers, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the filter and the amp, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout picture, and in doc/data/ the sweep results behind the datasheet |
