@@ -276,7 +276,7 @@ def amp_lines(index, devices, loads):
 
 
 def first_loads(outp, outn, devices):
-    # the bank's sum side and the far ends of rq and r2 sit on the other amp's virtual grounds
+    # in the filter the bank's sum side and the far ends of rq and r2 sit on virtual grounds
     return [
         f"xc1p quiet {outn} d0 d1 d2 d3 d4 vdd 0 capbank",
         f"xc1n quiet {outp} d0 d1 d2 d3 d4 vdd 0 capbank",
