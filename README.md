@@ -42,6 +42,13 @@ Every figure below is from one `signoff run signoff/filter.toml --release` (and 
 
 The loop-gain crossovers lie at 59 to 91 MHz and the differential gain margins at 10.5 to 12.4 dB in the same run. The noise stretch row of 100 µVrms is missed at every corner (132.9 to 138.8 µVrms). The model puts 88 µVrms of that at ss, 85 C in the resistors and switches alone, so the stretch goal is out of reach without larger banks and input pairs (datasheet, Output noise density). `signoff/pending`, which CI prints, is empty.
 
+The release runs of this revision, made once outside CI, ended as follows (about 14 minutes for the filter on 8 cores):
+
+| Command | Last line |
+|---|---|
+| `signoff run signoff/filter.toml --release` | `SIGNOFF PASS filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
+| `signoff run signoff/amp.toml --release` | `SIGNOFF PASS amp: 6 passed; not applicable: lef, rebuilt, goals` |
+
 The drawn amp measures 23,453 µm² (signoff's `amp.area_um2`, bounding box of `build/layout/amp.gds`) and passes KLayout's and Magic's DRC and netgen's LVS in `signoff run signoff/amp.toml`. Its extraction puts about 94 fF on each node A, 178 fF on each node B and 136 fF on each output.
 
 ![amp layout](doc/amp_layout.png)
