@@ -114,6 +114,11 @@ Third amp pole out of the fitted band
 
 At ss_lowrc the three-pole fit of OTA1 placed its third pole in the right half plane at about 1.9 GHz, and the ``model`` bench stopped. There p2 and p3 are real and p3 lies far beyond 200 MHz, as (31) of Appendix A has it for a large gm7, so the band cannot show it. The model now falls back to two poles when the three-pole fit fails, and a test gives it such a response.
 
+Model bench decks
+-----------------
+
+The first decks of the ``model`` bench lost their noise runs and grids. A .noise analysis runs nothing once a save list is set, so the filter deck now runs it before the ac sweeps. The noise spectrum is not the current plot after .noise, so the decks step back to it with ``setplot previous``. ngspice 45 spreads an ac decade sweep evenly onto its stop frequency while .noise keeps the exact decade step, so the readers check each file against the grid of its own analysis.
+
 Amp layout script
 -----------------
 
