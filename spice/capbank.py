@@ -5,15 +5,15 @@ from pathlib import Path
 
 OUTPUT = Path(__file__).with_name("capbank.spice")
 
-# unit mim square, 80.6 fF at tt with the model's edge growth
-UNIT_SIDE = 6.2
+# unit mim square, 161.3 fF at tt with the model's edge growth
+UNIT_SIDE = 8.83
 
-# fixed 0.75 C as four plates of 0.937 pF
-FIXED_PLATES = 4
+# fixed 0.75 C as eight plates of 0.937 pF
+FIXED_PLATES = 8
 FIXED_SIDE = 21.5
 
 # switch width per device, scaled with the bit down to bit 2
-SWITCH_WIDTH = {4: 36.0, 3: 18.0, 2: 9.0, 1: 6.0, 0: 4.0}
+SWITCH_WIDTH = {4: 72.0, 3: 36.0, 2: 18.0, 1: 12.0, 0: 8.0}
 SWITCH_LENGTH = 0.15
 FINGER_MAX = 9.0
 
@@ -21,7 +21,7 @@ FINGER_MAX = 9.0
 DIFFUSION = 0.29
 
 # estimated wire loads on the bit nodes
-BIT_WIRE = {4: "20f", 3: "12f", 2: "8f", 1: "5f", 0: "4f"}
+BIT_WIRE = {4: "28f", 3: "17f", 2: "11f", 1: "7f", 0: "6f"}
 
 
 def junctions(width, fingers):
@@ -103,17 +103,17 @@ def netlist():
 
     lines += [
         "",
-        "* p-well on sum to deep n-well on vdd, one well of about 120 um2 and 46 um",
+        "* p-well on sum to deep n-well on vdd, one well of about 240 um2 and 66 um",
         "* around all five nmos. this is the kit's diode_pw2dn capacitance at 0.9 V",
         "* reverse, tt, as a plain capacitor. the diode itself divides its 900e-12 ohm",
         "* series resistance by the area, and the 1e11 S that results puts microamps",
         "* of round-off current into sum at the operating point.",
-        "cwell sum vdd 47f",
+        "cwell sum vdd 94f",
         "",
         "* wire loads, estimated",
-        "cws sum vss 30f",
+        "cws sum vss 42f",
         "* bottom plates and wiring on out, estimated",
-        "cwo out vss 100f",
+        "cwo out vss 200f",
         ".ends capbank",
     ]
     return "\n".join(lines) + "\n"
