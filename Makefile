@@ -8,7 +8,7 @@ PLOTS ?= drift trim noise responses
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim stepcheck clean layout layout-png crossings crossings-schematic datasheet datasheet-plots
+.PHONY: all venv test signoff sim stepcheck noise-split clean layout layout-png crossings crossings-schematic datasheet datasheet-plots
 
 all: test signoff
 
@@ -35,6 +35,11 @@ clean:
 # closed-loop step at OTA1's output pins, outside the sign-off rows
 stepcheck: venv
 	signoff sim $(CONFIG) stepcheck --corner tt
+
+# output noise by device group at 85 C, with the amp's schematic so that its devices keep their names
+noise-split: venv
+	signoff sim $(CONFIG) noise_split --corner $(CORNER) --schematic --at temp=85 --out build/noise-split/$(CORNER)
+	column -t -s, build/noise-split/$(CORNER)/spec/noise_split/*/noise_split.csv
 
 # amp layout from its magic script, and a picture of it
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
