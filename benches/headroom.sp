@@ -1,4 +1,4 @@
-PauBasebandTrim headroom: common-mode target lowered until a pair, tail or cmfb device leaves saturation
+PauBasebandTrim headroom: common-mode target lowered until a pair, tail, cmfb or pmos gate stack device leaves saturation
 .include code.spice
 .include supplies.spice
 .include ../spice/network.spice
@@ -10,7 +10,7 @@ PauBasebandTrim headroom: common-mode target lowered until a pair, tail or cmfb 
 xm d g s b sky130_fd_pr__nfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=201.3 ps=226.4
 .ends size0
 .subckt size1 d g s b
-xm d g s b sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=253.9 ps=275.1
+xm d g s b sky130_fd_pr__nfet_01v8 w=960 l=0.5 nf=96 ad=139.2 as=142.1 pd=1016 ps=1037
 .ends size1
 .subckt size9 d g s b
 xm d g s b sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
@@ -28,7 +28,7 @@ xm d g s b sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xm d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends size16
 .subckt size12 d g s b
-xm d g s b sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xm d g s b sky130_fd_pr__pfet_01v8 w=7.5 l=0.8 nf=1 ad=2.175 as=2.175 pd=16.16 ps=16.16
 .ends size12
 .subckt size12c d g s b
 xm d g s b sky130_fd_pr__pfet_01v8 w=37 l=0.15 nf=4 ad=5.365 as=8.047 pd=39.32 ps=58.98
@@ -39,6 +39,18 @@ xm d g s b sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.
 .subckt size19 d g s b
 xm d g s b sky130_fd_pr__pfet_01v8 w=120 l=4 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12
 .ends size19
+.subckt sizebp d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+.ends sizebp
+.subckt sizebc d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+.ends sizebc
+.subckt size31 d g s b
+xm d g s b sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=111.6 ps=122.8
+.ends size31
+.subckt size41 d g s b
+xm d g s b sky130_fd_pr__pfet_01v8 w=34.5 l=0.8 nf=6 ad=5.002 as=6.67 pd=37.98 ps=50.64
+.ends size41
 
 * inputs ride on vcm, as they would behind the previous stage
 vinp srcp vcmsrc 0
@@ -91,6 +103,20 @@ xw1m18 w1m18_d w1m18_g w1m18_s w1m18_b size17
 xc1m19 xdut.xa1.steer xdut.xa1.cmint vdd vdd w1m19_d w1m19_g w1m19_s w1m19_b copy
 xw1m19 w1m19_d w1m19_g w1m19_s w1m19_b size19
 
+* pmos gate stack of xa1
+xc1mbp xdut.xa1.vbp xdut.ib1 0 0 w1mbp_d w1mbp_g w1mbp_s w1mbp_b copy
+xw1mbp w1mbp_d w1mbp_g w1mbp_s w1mbp_b sizebp
+xc1mbc xdut.xa1.vbc xdut.ib1 0 0 w1mbc_d w1mbc_g w1mbc_s w1mbc_b copy
+xw1mbc w1mbc_d w1mbc_g w1mbc_s w1mbc_b sizebc
+xc1m31 xdut.xa1.b1 xdut.xa1.vbp vdd vdd w1m31_d w1m31_g w1m31_s w1m31_b copy
+xw1m31 w1m31_d w1m31_g w1m31_s w1m31_b size31
+xc1m32 xdut.xa1.b2 xdut.xa1.vbp vdd vdd w1m32_d w1m32_g w1m32_s w1m32_b copy
+xw1m32 w1m32_d w1m32_g w1m32_s w1m32_b size31
+xc1m41 xdut.xa1.b1 xdut.xa1.steer vdd vdd w1m41_d w1m41_g w1m41_s w1m41_b copy
+xw1m41 w1m41_d w1m41_g w1m41_s w1m41_b size41
+xc1m42 xdut.xa1.b2 xdut.xa1.steer vdd vdd w1m42_d w1m42_g w1m42_s w1m42_b copy
+xw1m42 w1m42_d w1m42_g w1m42_s w1m42_b size41
+
 * the same of xa2
 xc2m0 xdut.xa2.tail xdut.ib2 0 0 w2m0_d w2m0_g w2m0_s w2m0_b copy
 xw2m0 w2m0_d w2m0_g w2m0_s w2m0_b size0
@@ -127,11 +153,25 @@ xw2m18 w2m18_d w2m18_g w2m18_s w2m18_b size17
 xc2m19 xdut.xa2.steer xdut.xa2.cmint vdd vdd w2m19_d w2m19_g w2m19_s w2m19_b copy
 xw2m19 w2m19_d w2m19_g w2m19_s w2m19_b size19
 
+* gate stack of xa2
+xc2mbp xdut.xa2.vbp xdut.ib2 0 0 w2mbp_d w2mbp_g w2mbp_s w2mbp_b copy
+xw2mbp w2mbp_d w2mbp_g w2mbp_s w2mbp_b sizebp
+xc2mbc xdut.xa2.vbc xdut.ib2 0 0 w2mbc_d w2mbc_g w2mbc_s w2mbc_b copy
+xw2mbc w2mbc_d w2mbc_g w2mbc_s w2mbc_b sizebc
+xc2m31 xdut.xa2.b1 xdut.xa2.vbp vdd vdd w2m31_d w2m31_g w2m31_s w2m31_b copy
+xw2m31 w2m31_d w2m31_g w2m31_s w2m31_b size31
+xc2m32 xdut.xa2.b2 xdut.xa2.vbp vdd vdd w2m32_d w2m32_g w2m32_s w2m32_b copy
+xw2m32 w2m32_d w2m32_g w2m32_s w2m32_b size31
+xc2m41 xdut.xa2.b1 xdut.xa2.steer vdd vdd w2m41_d w2m41_g w2m41_s w2m41_b copy
+xw2m41 w2m41_d w2m41_g w2m41_s w2m41_b size41
+xc2m42 xdut.xa2.b2 xdut.xa2.steer vdd vdd w2m42_d w2m42_g w2m42_s w2m42_b copy
+xw2m42 w2m42_d w2m42_g w2m42_s w2m42_b size41
+
 .control
 set num_threads=1
 save outp outn xdut.o1p xdut.o1n vcm
-set nmos = ( m0 m1 m2 m9 m10 m111 m112 m14 m15 m16 )
-set pmos = ( m12 m12c m13 m13c m17 m18 m19 )
+set nmos = ( m0 m1 m2 m9 m10 m111 m112 m14 m15 m16 mbp mbc )
+set pmos = ( m12 m12c m13 m13c m17 m18 m19 m31 m32 m41 m42 )
 
 * dc state at the target
 op
