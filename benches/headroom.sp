@@ -10,7 +10,7 @@ PauBasebandTrim headroom: common-mode target lowered until a pair, tail, cmfb or
 xm d g s b sky130_fd_pr__nfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=201.3 ps=226.4
 .ends size0
 .subckt size1 d g s b
-xm d g s b sky130_fd_pr__nfet_01v8 w=960 l=0.5 nf=96 ad=139.2 as=142.1 pd=1016 ps=1037
+xm d g s b sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=634.8 ps=656
 .ends size1
 .subckt size9 d g s b
 xm d g s b sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
@@ -28,7 +28,7 @@ xm d g s b sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xm d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends size16
 .subckt size12 d g s b
-xm d g s b sky130_fd_pr__pfet_01v8 w=7.5 l=0.8 nf=1 ad=2.175 as=2.175 pd=16.16 ps=16.16
+xm d g s b sky130_fd_pr__pfet_01v8 w=7.5 l=0.75 nf=1 ad=2.175 as=2.175 pd=16.16 ps=16.16
 .ends size12
 .subckt size12c d g s b
 xm d g s b sky130_fd_pr__pfet_01v8 w=37 l=0.15 nf=4 ad=5.365 as=8.047 pd=39.32 ps=58.98
@@ -46,10 +46,10 @@ xm d g s b sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xm d g s b sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 .ends sizebc
 .subckt size31 d g s b
-xm d g s b sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=111.6 ps=122.8
+xm d g s b sky130_fd_pr__pfet_01v8 w=150 l=3 nf=20 ad=21.75 as=23.92 pd=161.6 ps=177.8
 .ends size31
 .subckt size41 d g s b
-xm d g s b sky130_fd_pr__pfet_01v8 w=34.5 l=0.8 nf=6 ad=5.002 as=6.67 pd=37.98 ps=50.64
+xm d g s b sky130_fd_pr__pfet_01v8 w=34.5 l=0.75 nf=6 ad=5.002 as=6.67 pd=37.98 ps=50.64
 .ends size41
 
 * inputs ride on vcm, as they would behind the previous stage
