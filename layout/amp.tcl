@@ -10,6 +10,7 @@ foreach stale [glob -nocomplain *.mag] {file delete $stale}
 set pieces {xm1 2 xm2 2 xm61 2 xm62 2 xm19 2 xra 16 xrb 16}
 set gap 240          ;# between guard rings in a row (1.2 um)
 set rail 200         ;# supply rail under each row (1 um)
+set plate_gap 400    ;# between the two miller plates of a side (2 um)
 
 # coordinates are in internal units of 5 nm
 # schematic devices
@@ -492,7 +493,7 @@ set rows {
     load   {{xm17 xm12 xm12c xm13c xm13 xm18} {{xm71 xm72} {xm41 xm42} {xm31 xm32} {xm81 xm82}}}
 }
 # channel heights: tracks at a 0.6 um pitch, and the capacitors 1.34 um clear of other metal3
-set channel {bottom 1100 bias 880 input 1480 load 640}
+set channel {bottom 1100 bias 1000 input 1480 load 640}
 
 set base 0
 foreach {name spec} $rows {
@@ -613,12 +614,28 @@ proc rail {net x0 x1 base} {
     return [expr {$base - $::rail / 2}]
 }
 
-# compensation capacitors over the cascodes, inner edges lined up
+# compensation capacitors over the cascodes, two plates a side from the inner edges outward
 set base [expr {$row(load,top) + [dict get $channel load]}]
-place xcc1 [expr {[lindex [fixed xm71] 2] - [width xcc1]}] $base
-place xcc2 [lindex [fixed xm72] 0] $base
-plates xcc1 b1 outp
-plates xcc2 b2 outn
+set x [lindex [fixed xm71] 2]
+foreach inst {xcc1a xcc1b} {
+    set x [expr {$x - [width $inst]}]
+    place $inst $x $base
+    set x [expr {$x - $plate_gap}]
+}
+set x [lindex [fixed xm72] 0]
+foreach inst {xcc2a xcc2b} {
+    place $inst $x $base
+    set x [expr {$x + [width $inst] + $plate_gap}]
+}
+foreach inst {xcc1a xcc1b xcc2a xcc2b} top {b1 b1 b2 b2} bottom {outp outp outn outn} {
+    plates $inst $top $bottom
+}
+
+# bottom plates of a side joined on m3 across the gap
+foreach {left right net} {xcc1b xcc1a outp xcc2a xcc2b outn} {
+    lassign $dev($left,bottom) x0 y0 x1 y1
+    shape m3 $net $x1 $y0 [lindex $dev($right,bottom) 0] $y1
+}
 plates xcra sense senp
 plates xcrb sense senn
 
@@ -649,7 +666,7 @@ proc half {map} {
     set xs [column $a [xat $m61a 0.13] [bottom $m61a] [y input 0]]
     reach $a [y input 0] $xa $xc $xg $xs
 
-    # node b: loads down to the channel, cascode source up to the capacitor
+    # node b: loads down to the channel, cascode source up to both plates
     set xb [xat $m71 0.185]
     set yb [y input $bk]
     track $b $yb [xat $m31 0.2] [xat $far 0.15]
@@ -657,14 +674,19 @@ proc half {map} {
     column $b [xat $m41 0.5] $yb [top $m41]
     column $b $xb $yb [y load 1]
     via3 $b $xb [y load 1]
-    lassign $dev($cc,top) px0 py0 px1 py1
+    lassign $cc inner outer
+    # the plates meet below the capacitors, because the bottom plate strip of the left one lies between them
+    lassign $dev($inner,top) px0 py0 px1 py1
     shape m4 $b [expr {$xb - 40}] [y load 1] [expr {$xb + 40}] [expr {$py0 + 100}]
+    lassign [centre $dev($outer,top)] xt
+    shape m4 $b [expr {min($xb, $xt) - 40}] [expr {[y load 1] - 40}] [expr {max($xb, $xt) + 40}] [expr {[y load 1] + 40}]
+    shape m4 $b [expr {$xt - 40}] [y load 1] [expr {$xt + 40}] [expr {$py0 + 100}]
 
     # output: second stage drain up through its load where they overlap, then to the bottom plate
     set xo [column $out [xat $m51 0.5] [bottom $m51] [y load 0]]
     set xl $xo
     if {![inside $m81 $xo]} {set xl [column $out [xat $m81 0.5] [bottom $m81] [y load 0]]}
-    lassign $dev($cc,bottom) qx0 qy0 qx1 qy1
+    lassign $dev($outer,bottom) qx0 qy0 qx1 qy1
     set xq [expr {$qx1 < 0 ? $qx0 + 60 : $qx1 - 60}]
     set xq [column $out $xq [y load 0] [expr {$qy0 + 100}]]
     anchor $out $xq [expr {$qy0 + 100}]
@@ -691,9 +713,9 @@ proc half {map} {
     column vbc [xat $m71 0.857] [y input 6] [top $m71]
 }
 
-half {m81 xm81 m31 xm31 m41 xm41 m71 xm71 m61a xm61a m61b xm61b m51 xm51 r xr61 cc xcc1
+half {m81 xm81 m31 xm31 m41 xm41 m71 xm71 m61a xm61a m61b xm61b m51 xm51 r xr61 cc {xcc1a xcc1b}
       a a1 b b1 bk 1 far xm1b s s61 out outp}
-half {m81 xm82 m31 xm32 m41 xm42 m71 xm72 m61a xm62a m61b xm62b m51 xm52 r xr62 cc xcc2
+half {m81 xm82 m31 xm32 m41 xm42 m71 xm72 m61a xm62a m61b xm62b m51 xm52 r xr62 cc {xcc2a xcc2b}
       a a2 b b2 bk 2 far xm2a s s62 out outn}
 
 # input pair, abba: drains up to node b, gates to the input tracks, sources down to the tail
@@ -743,8 +765,8 @@ column cmtail2 [lindex $high 0] [lindex $high 1] [y bias 2]
 lassign [chain xrs3 sinks] low high
 head sinks $low
 to_ring xrs3 $high vss
-track sinks [y bottom 6] [xat xms3 0.7] [lindex $low 0]
-column sinks [xat xms3 0.7] [y bottom 6] [top xms3]
+track sinks [y bottom 6] [xat xms3 0.75] [lindex $low 0]
+column sinks [xat xms3 0.75] [y bottom 6] [top xms3]
 column sinks [lindex $low 0] [y bottom 6] [lindex $low 1]
 track vsink [y bias 5] [xat xm61a 0.3] [xat xm62a 0.3]
 set x [column vsink [xat xms3 0.33] [y bottom 5] [y bias 5]]
@@ -761,15 +783,16 @@ track steer [y input 7] [xat xm41 0.86] [xat xm42 0.86]
 
 # nets that cross the input row jog to a gap between its devices
 proc gap {left right} {expr {([lindex [fixed $left] 2] + [lindex [fixed $right] 0]) / 2}}
-foreach {net source start left right k} {
-    vbp xmbp 1 xm51 xm61b 5   cmmir xm14 {} xm61b xm1a 8   steer xm9 3 xm1a xm2a 7
-    steerref xm10 {} xm2b xm1b 10   cmint xm15 4 xm1b xm62b 9   vbc xmbc 2 xm62b xm52 6
+# vbp and vbc run out past the inner gaps, so they jog on a higher track
+foreach {net source start left right k jog} {
+    vbp xmbp 1 xm51 xm61b 5 6   cmmir xm14 {} xm61b xm1a 8 3   steer xm9 3 xm1a xm2a 7 3
+    steerref xm10 {} xm2b xm1b 10 3   cmint xm15 4 xm1b xm62b 9 3   vbc xmbc 2 xm62b xm52 6 6
 } {
     set low [expr {$start eq {} ? [bottom $source] : [y bottom $start]}]
-    set x [column $net [xat $source 0.5] $low [y bias 3]]
+    set x [column $net [xat $source 0.5] $low [y bias $jog]]
     set through [gap $left $right]
-    track $net [y bias 3] $x $through
-    column $net $through [y bias 3] [y input $k]
+    track $net [y bias $jog] $x $through
+    column $net $through [y bias $jog] [y input $k]
 }
 track vbc [y input 6] [xat xm71 0.857] [expr {max([xat xm72 0.857], [gap xm62b xm52])}]
 

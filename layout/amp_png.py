@@ -36,4 +36,10 @@ for index in layout.layer_indexes():
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 900, 900)
+
+# picture follows the block's shape, 900 pixels across its longer side
+box = layout.top_cell().dbbox()
+scale = 900 / max(box.width(), box.height())
+width = max(300, round(box.width() * scale) + 60)
+height = max(300, round(box.height() * scale) + 60)
+view.save_image(png, width, height)
