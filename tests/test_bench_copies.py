@@ -1,3 +1,4 @@
+import importlib.util
 import re
 from pathlib import Path
 
@@ -35,3 +36,19 @@ def test_integrator_resistors_follow_the_network():
     assert set(deck) == {"xr2p", "xr2n", "xrqp", "xrqn", "xr3p", "xr3n"}
     for name, length in deck.items():
         assert length == network[name], f"{name} in the integrator bench differs from the network"
+
+
+def test_integrator_capacitor_follows_the_bank():
+    spec = importlib.util.spec_from_file_location("capbank", ROOT / "spice/capbank.py")
+    bank = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bank)
+
+    deck = (ROOT / "benches/integrator.sp").read_text()
+    wide = re.search(r"^\.param wide = \{\((\d+)\*\((\S+) \+ edge\)\^2 \+ code\*\((\S+) \+ edge\)\^2\)/\((\S+) \+ edge\) - edge\}", deck, re.M)
+    assert wide, "no area sum of the bank in the integrator bench"
+    plates, fixed, unit, divisor = wide.groups()
+    assert int(plates) == bank.FIXED_PLATES
+    assert float(fixed) == float(divisor) == bank.FIXED_SIDE
+    assert float(unit) == bank.UNIT_SIDE
+    lengths = re.findall(r"^xcf[pn] .*w=\{wide\} l=(\S+)", deck, re.M)
+    assert lengths and all(float(length) == bank.FIXED_SIDE for length in lengths)

@@ -33,8 +33,8 @@ def test_ideal_otas_give_w0_and_q(frequency):
 
 
 def test_ideal_butterworth_corner():
-    c = 4.7e-12
-    r = 16.94e3
+    c = 9.4e-12
+    r = 8.47e3
     passives = Passives(r1=r - 1e3, rq=r / math.sqrt(2), r2=r, r3=r)
     # the 100 kHz reference sits 3e-6 below dc on a butterworth
     assert corner_hz(passives, Bank(c), Bank(c), IDEAL, IDEAL) == pytest.approx(1 / (2 * math.pi * r * c), rel=1e-5)
