@@ -10,26 +10,26 @@ ibias vdd ibias 20u
 xa s2p s2n a2p a2n outp outn vcm ibias vdd 0 amp
 
 * input resistors r2, driven from the common mode as from the first amp
-xr2p vcm s2n 0 sky130_fd_pr__res_high_po w=1.41 l=35.57
-xr2n vcm s2p 0 sky130_fd_pr__res_high_po w=1.41 l=35.57
+xr2p vcm s2n 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
+xr2n vcm s2p 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
 
 * feedback capacitors at the design code
 * the kit's mim model is area only, so the bank's eight fixed plates and the code's units are one
 * device of the same total area on each side, which also avoids a zero-area device at code 0
 .param edge = {sw_cap_mim_dw*1e6}
-.param wide = {(8*(21.475 + edge)^2 + code*(8.83 + edge)^2)/(21.475 + edge) - edge}
-xcfp s2n outp sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.475
-xcfn s2p outn sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.475
+.param wide = {(8*(21.5 + edge)^2 + code*(8.83 + edge)^2)/(21.5 + edge) - edge}
+xcfp s2n outp sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.5
+xcfn s2p outn sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.5
 
 * dc path
 * an integrator alone has no dc feedback. rq of the lossy integrator across each capacitor sets the
 * operating point and is about 35 times the capacitor's reactance at the 100 mhz crossover
-xrqp outp s2n 0 sky130_fd_pr__res_high_po w=1.41 l=24.81
-xrqn outn s2p 0 sky130_fd_pr__res_high_po w=1.41 l=24.81
+xrqp outp s2n 0 sky130_fd_pr__res_high_po w=1.41 l=24.92
+xrqn outn s2p 0 sky130_fd_pr__res_high_po w=1.41 l=24.92
 
 * loads, r3 into the first amp's virtual ground and 2 pf
-xr3p outp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=35.57
-xr3n outn vcm 0 sky130_fd_pr__res_high_po w=1.41 l=35.57
+xr3p outp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
+xr3n outn vcm 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
 clp outp 0 2p
 cln outn 0 2p
 

@@ -80,6 +80,55 @@ Each sink now has a 2 kOhm res_high_po source resistor (0.27 V drop), and the si
 
 The noise row is met at every corner. The 100 uVrms stretch row is not. A1's input pair, its steered and fixed loads and R2 are now the largest terms at tt.
 
+Output noise towards the stretch row
+------------------------------------
+
+The filter above met the noise row with 7.5% to spare (138.8 uVrms at ss, 85 C, amp extracted), and a .noise summary at tt, 85 C, code 12 on the schematic split it into A1's input pair (56.8 uVrms), A1's fixed loads xm31/32 (55.1), A1's steered loads (43.6), A1's node-A sinks (30.5), all of A2 (47.7) and the four resistor pairs (83.9). A1's PMOS loads gave more noise than its pair, because they carry four to five times the pair current at a small overdrive. Every attempt below was read with ``make noise-split`` or an equivalent .noise summary at 85 C on the schematic amp, with the margins from the ``loop`` bench at the five corners (``signoff sim ... --schematic``). Noise entries are uVrms, with thermal and flicker in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 14 12
+
+   * - Change
+     - tt, 85 C
+     - ss, 85 C
+     - Worst DM margin and gain margin, worst CM margin
+     - Supply at tt
+   * - network impedance halved, R1 the source short of R3
+     - 122.1: resistors 58.1, pair 56.7 (35.0/44.6), fixed loads 55.0 (45.5/30.8), steered 43.6 (31.1/30.5), sinks 32.6 (28.8/15.3), A2 47.4
+     - 123.5: resistors 61.9, pair 57.0, fixed loads 54.8, steered 43.5, sinks 31.2, A2 47.3
+     - 67.5 deg and 10.1 dB at ss_lowrc, 66.6 deg at ff
+     - 2.60 mA
+   * - and fixed loads 100/1, pair 240/1, steered loads 46/0.5
+     - 112.7: resistors 58.2, pair 50.5 (38.3/32.9), fixed loads 46.8 (39.9/24.3), steered 38.7 (29.6/25.0), sinks 33.3, A2 43.5
+     - 114.3
+     - 61.3 deg and 8.3 dB at ss_lowrc, 63.0 deg at ss_lowrc
+     - 2.56 mA
+   * - instead pair 960/0.5, Cc 3.9 pF, fixed loads 100/2, steered loads 34.5/0.8, sinks at L = 2
+     - 96.2: resistors 59.3, pair 40.6 (33.6/22.7), fixed loads 31.5 (28.8/12.9), steered 30.6 (24.1/18.8), sinks 29.1, A2 35.2
+     - 98.7
+     - 73.5 deg and 10.2 dB at ss_lowrc, 65.0 deg at ss_lowrc
+     - 2.52 mA
+   * - pair 600/0.5, Cc 2.3 pF, fixed loads 150/3 with xm81/82 and both replicas at L = 3, steered loads 34.5/0.75 (kept)
+     - 97.3: resistors 58.4, pair 44.1 (33.6/28.6), fixed loads 30.5 (29.0/9.2), steered 31.6 (24.6/19.9), sinks 29.3 (27.6/9.9), A2 35.4
+     - 99.6: resistors 62.2, pair 44.6, fixed loads 30.6, steered 31.5, sinks 28.2, A2 35.5
+     - 64.5 deg and 8.6 dB at ss_lowrc, 61.5 deg at ss_lowrc
+     - 2.51 mA
+
+The third attempt met the stretch row but failed the trim. Its 3.9 pF of Cc halved the loop crossover (81 to 40 MHz), so the finite gain-bandwidth lifted the corner about 1.4%, code 31 no longer reached the window at ss_lowrc (-2.72 dB relative against an edge of -2.76 dB), and tt chose code 13. The pair went back to 600 um with 2.3 pF, which keeps the crossover near 63 MHz at tt. Other single changes read at tt on the schematic: fixed loads at 50/1 gave 113.7 uVrms, a pair of 480/0.5 with 1.8 pF of Cc 114.7 uVrms at 59.7 degrees of DM margin, Cc of 1.5, 1.8 and 2.2 pF DM margins of 49.7, 59.1 and 65.9 degrees, and steered loads at L = 1 a CM margin of 42 degrees, below the 45 degree limit. Sinks at L = 4 lengthened start-up to 5.7 us through the gate area on ``vsink``.
+
+The fixed loads keep their gate ``vbp`` with the second-stage sources xm81/82 and the replicas xmr1 and xms1, which now share their length of 3 um and their finger width, so the second stage and the node-A sink bias hold their ratios to the loads by geometry. With the amp extracted the kept design gives 99.74 uVrms at ss (``signoff sim signoff/filter.toml noise --corner ss``). The DM margin fell from 67.5 to 64.5 degrees and the gain margin from 10.1 to 8.6 dB at ss_lowrc on the schematic, because of the wider pair's capacitance on node B. Start-up went from 2.1 to 4.6 us, because of the gate area on ``vbp`` and ``vsink``.
+
+Miller capacitor past the generator's side
+------------------------------------------
+
+The kept amp first had each Cc as one MIM of 34 x 34 um, but Magic's MIM generator draws at most 30 um a side. Each Cc is now two plates of 24 x 24 um in parallel, 2.333 pF against 2.332 pF for the single plate at tt.
+
+Trim centring at half the impedance
+-----------------------------------
+
+With the old amp, halving the network lowered every corner by about 0.23%, because the amps load it twice as hard, and the larger MIM units lost less to edge shrink at the low corner. ff_highrc then ended 0.54% inside the window (trim bench, 1.9504 MHz at code 0). The quieter amp lifted every corner again with its lower crossover, and with it extracted ss_lowrc at 1.98 V ended only 0.40% inside (2.0518 MHz at code 31) while ff_highrc kept 1.24% (1.9640 MHz at code 0), trim bench on the extracted amp. R2, R3 and Rq were raised together by 0.42%, with R1 again R3 less the source, which moves every corner down alike.
+
 Trim range at the passive crossings
 -----------------------------------
 

@@ -8,9 +8,9 @@ OUTPUT = Path(__file__).with_name("capbank.spice")
 # unit mim square, 161.3 fF at tt with the model's edge growth
 UNIT_SIDE = 8.83
 
-# fixed 0.75 C as eight plates of 0.935 pF
+# fixed 0.75 C as eight plates of 0.937 pF
 FIXED_PLATES = 8
-FIXED_SIDE = 21.475
+FIXED_SIDE = 21.5
 
 # switch width per device, scaled with the bit down to bit 2
 SWITCH_WIDTH = {4: 72.0, 3: 36.0, 2: 18.0, 1: 12.0, 0: 8.0}
