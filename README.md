@@ -65,9 +65,10 @@ The benches are plain ngspice decks in `benches/`, except the trim search, which
 | hd3 | tran, 500 kHz, 1 ns grid | `hd3_dbc` over four whole periods |
 | noise | .noise | `out_uvrms`, differential, 10 kHz to 2 MHz |
 | powerup | tran from every node at 0 V | `settle_us`, `idd_ma` |
-| headroom | op, ss only | `margin_mv`, how far `vcm` can fall in 10 mV steps before a device of either input pair, its tail or the CMFB amplifier leaves saturation |
+| headroom | op, ss only | `margin_mv`, how far `vcm` can fall in 10 mV steps before a device of either input pair, its tail, the CMFB amplifier or the PMOS gate stack (xmbp, xmbc, the fixed and steered loads) leaves saturation |
 | trim | command | `fc_mhz` and `code`, the code that the tester's search chooses at 27 C and the corner there |
 | model | command | `fc_error_pct`, the model's corner against the transistor filter's at the trim code, `step_min_pct` and `step_max_pct` over the 32 codes, and the model's noise beside .noise |
+| noise_split | command, not a sign-off row | the output noise of .noise by device group (each amp's pair, loads, sinks and the rest, each resistor pair, the switches, the source), whole and flicker, with `make noise-split CORNER=ss` at 85 C on the amp's schematic |
 | integrator | ac, double injection, `signoff/amp.toml` | `pm_deg` of one amp closing A2's integrator alone, with crossover and gain margin |
 | powerup_high | tran from every node at vdd, not a sign-off row | `settle_us` |
 | powerup_late | tran, `vcm` and `iref` 5 µs after the supply, not a sign-off row | `settle_us` from their arrival |
@@ -135,7 +136,7 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 | layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
-| model/ | the model of errors and noise and its command bench |
+| model/ | the model of errors and noise and its command bench, and the noise split by device group (`model/split.py`) |
 | datasheet/ | sweeps of the datasheet (`sweep.py`) and its plots (`plots.py`) |
 | tests/ | tests of the trim procedure, of the model and its bench's readers, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the filter and the amp, the locked limits and the pending list |
