@@ -1,7 +1,7 @@
 PauBasebandTrim datasheet
 =========================
 
-PauBasebandTrim is a fully differential second-order Butterworth low-pass filter (Q = 0.707) for the baseband of a low-IF receiver, placed as a hard macro on SKY130 (sky130A). It is an active-RC Tow-Thomas biquad with two identical two-stage OTAs. Each OTA returns its Miller capacitors through the common-gate cascode of its first stage (Ahuja compensation). The input pair drains into the source of that cascode, so the amp is the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers", and its gain keeps a right-half-plane zero at 398 to 588 MHz (model bench, extracted amp), well above the loop crossovers of 59 to 91 MHz. Each of the four integrator capacitors carries a 5-bit binary bank, and one shared code on pins trims the -3 dB corner to 2.0 MHz in production.
+PauBasebandTrim is a fully differential second-order Butterworth low-pass filter (Q = 0.707) for the baseband of a low-IF receiver, placed as a hard macro on SKY130 (sky130A). It is an active-RC Tow-Thomas biquad with two identical two-stage OTAs. Each OTA returns its Miller capacitors through the common-gate cascode of its first stage (Ahuja compensation). The input pair drains into the source of that cascode, so the amp is the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers", and its gain keeps a right-half-plane zero at 249 to 308 MHz (model bench in the filter sign-off, extracted amp), three or more times the loop crossovers of 48 to 77 MHz. Each of the four integrator capacitors carries a 5-bit binary bank, and one shared code on pins trims the -3 dB corner to 2.0 MHz in production.
 
 ::
 
@@ -78,7 +78,7 @@ Every figure in this datasheet was simulated under these conditions.
 Trim
 ----
 
-The code on d4..d0 is binary, with d4 as the MSB. Each bank holds a fixed 75% of its capacitor and switches in 1, 2, 4, 8 and 16 units of 80.6 fF, so the banks span ±25% of their nominal values. More code gives more capacitance and a lower corner. The code is static, and it must be held on the pins for as long as the filter runs, because the macro has no storage for it.
+The code on d4..d0 is binary, with d4 as the MSB. Each bank holds a fixed 75% of its capacitor and switches in 1, 2, 4, 8 and 16 units of 161.3 fF, so the banks span ±25% of their nominal values. More code gives more capacitance and a lower corner. The code is static, and it must be held on the pins for as long as the filter runs, because the macro has no storage for it.
 
 The macro contains no logic. The code is static on pins and the search runs on the tester, so the macro has no logic testbench, reset test or digital flow.
 
@@ -117,14 +117,14 @@ Both sweeps ran on the design files of this revision. The verdicts of both sign-
      - Run
    * - Corner at the design code 12, typical
      - 1.94 to 2.06 MHz
-     - 2.0069 MHz
+     - 2.0056 MHz
      - tt
      - met
      - extracted amp
      - filter sign-off
    * - Corner after trim at 27 C
      - 1.94 to 2.06 MHz
-     - 1.9552 to 2.0466 MHz
+     - 1.9558 to 2.0371 MHz
      - ff_highrc, ss_lowrc
      - met
      - extracted amp
@@ -145,99 +145,99 @@ Both sweeps ran on the design files of this revision. The verdicts of both sign-
      - drift sweep
    * - OTA1 in-loop phase margin
      - at least 55 deg
-     - 75.4 deg
+     - 69.5 deg
      - ss_lowrc
      - met
      - extracted amp
      - filter sign-off
    * - OTA2 in-loop phase margin
      - at least 55 deg
-     - 68.5 deg
+     - 63.8 deg
      - ss_lowrc
      - met
      - extracted amp
      - filter sign-off
    * - OTA1 common-mode loop phase margin
      - at least 45 deg
-     - 63.2 deg
-     - ff
+     - 61.7 deg
+     - ss_lowrc
      - met
      - extracted amp
      - filter sign-off
    * - OTA2 common-mode loop phase margin
      - at least 45 deg
-     - 60.4 deg
-     - ff
+     - 60.1 deg
+     - ss_lowrc
      - met
      - extracted amp
      - filter sign-off
    * - Loop-gain crossover in the filter
      - none
-     - 59 to 91 MHz
+     - 48 to 77 MHz
      -
      - recorded
      - extracted amp
      - filter sign-off
    * - Differential gain margin in the filter
      - none
-     - 10.5 to 12.4 dB
+     - 8.3 to 10.7 dB
      -
      - recorded
      - extracted amp
      - filter sign-off
    * - Amp phase margin in an integrator, amp alone
      - at least 55 deg
-     - 69.9 deg
+     - 65.7 deg
      - ff
      - met
      - extracted amp
      - amp sign-off
    * - Output common-mode error, 1 Vppd
      - at most 20 mV
-     - 0.04 mV
-     - ff
+     - 0.08 mV
+     - ss
      - met
      - extracted amp
      - filter sign-off
    * - Output common-mode error, 10 mismatch samples
      - at most 20 mV
-     - 2.9 mV
+     - 2.1 mV
      - tt
      - met
      - extracted amp
      - filter sign-off
    * - Passband gain at 100 kHz, from the source
      - 0 ± 0.3 dB
-     - -0.113 dB
+     - -0.221 dB
      - ss_lowrc
      - met
      - extracted amp
      - filter sign-off
    * - HD3, 1 Vppd at 500 kHz
      - at most -60 dBc (stretch -70)
-     - -88.1 dBc
+     - -85.4 dBc
      - ff_highrc
      - met, stretch met
      - extracted amp
      - filter sign-off
    * - Output noise, 10 kHz to 2 MHz at 85 C, estimated from .noise
      - at most 150 uVrms (stretch 100)
-     - 138.8 uVrms
+     - 99.7 uVrms
      - ss
-     - met, stretch missed
+     - met, stretch met
      - extracted amp
      - filter sign-off
    * - Supply current, idle
      - at most 3 mA at tt
-     - 2.60 mA
+     - 2.51 mA
      - tt
      - met
      - extracted amp
      - filter sign-off
    * - Start-up, output common mode within 20 mV of ``vcm``
      - at most 10 us
-     - 2.13 us
-     - ss_lowrc
+     - 4.72 us
+     - ff_highrc
      - met
      - extracted amp
      - filter sign-off
@@ -250,27 +250,27 @@ Both sweeps ran on the design files of this revision. The verdicts of both sign-
      - filter sign-off
    * - Model corner against the transistors, at the trim code
      - at most 2%
-     - 0.0053%
+     - 0.0145%
      - ff
      - met
      - model against extracted amp
      - filter sign-off
    * - Smallest fall of the model's corner from one code to the next
      - at least 0.5%
-     - 1.252%
-     - ss_lowrc
+     - 1.264%
+     - ff
      - met
      - model
      - filter sign-off
    * - Largest fall of the model's corner from one code to the next
      - at most 3%
-     - 2.166%
-     - ss
+     - 2.192%
+     - ss_lowrc
      - met
      - model
      - filter sign-off
 
-The noise stretch goal of 100 uVrms is missed at every corner (132.9 to 138.8 uVrms). ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise on the transistor netlist.
+The noise stretch goal of 100 uVrms is met at every corner (95.0 to 99.7 uVrms), with 0.25% to spare at ss. ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise on the transistor netlist.
 
 Drift of the trimmed corner
 ---------------------------
@@ -464,7 +464,7 @@ The zero lies in the right half plane at every point (398 to 588 MHz), as equati
 Layout
 ------
 
-Only the amp is drawn. It measures 23,453 um2 (signoff's ``amp.area_um2``, the bounding box of the GDS that ``make layout`` builds) and passes KLayout's and Magic's DRC and netgen's LVS, all in the amp sign-off. The bias tree and the capacitor banks are not drawn.
+Only the amp is drawn. It measures 44,355 um2 (signoff's ``amp.area_um2``, the bounding box of the GDS that ``make layout`` builds) and passes KLayout's and Magic's DRC and netgen's LVS, all in the amp sign-off. The bias tree and the capacitor banks are not drawn.
 
 .. image:: amp_layout.png
    :alt: layout of the amp

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, and M1 and M2 from building the model and the datasheet. Status is the state of the design as last signed off (``signoff run signoff/filter.toml``, amp extracted from its layout, bias and banks as schematics, five corners), unless it names another run.
+The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, M1 and M2 from building the model and the datasheet, and V1 to V5 and N1 from the review of the quieter filter. Status is the state of the design as last signed off (``signoff run signoff/filter.toml --release``, amp extracted from its layout, bias and banks as schematics, five corners), unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan of the filter was read against the specification before any circuit was
      - serious
      - The PMOS load and cascode carry four times the pair current, an NMOS sink at node A returns the excess, and gm7 is at least 4 gm1. The rule is beta gm1 (Cc+CB)/(gm7 Cc) at most 0.3.
      - ``loop`` bench, rows ota1_margin, ota2_margin, ota1_cm_margin, ota2_cm_margin, with gain margins printed
-     - Met at all five corners with the amp extracted: DM 68.5 to 80.6 degrees, CM 60.4 to 71.7 degrees, DM gain margins 10.5 to 12.4 dB, crossovers 59 to 91 MHz. gm7 is 3.7 to 3.9 gm1 (operating points from working decks of the schematic that are not kept), short of the rule's 4 (see D2).
+     - Met at all five corners with the amp extracted: DM 63.8 to 76.6 degrees, CM 60.1 to 70.1 degrees, DM gain margins 8.3 to 10.7 dB, crossovers 48 to 77 MHz. The wider input pair of N1 cost about 4 degrees and 2 dB against the previous design. gm7 stays short of the rule's 4 gm1 (see D2).
    * - R2
      - A1's return ratio, with A1's output cut, sees the positive loop through A2, R3 and Rq, so T1 is negative at DC while T2 is positive. A margin read by unwrapping from DC is 180 degrees off for A1.
      - moderate
      - The margin is 180 degrees plus the wrapped phase at the last 0 dB crossing. The ``loop`` bench checks the sign of each return ratio at DC and prints no margin when it is wrong. A closed-loop cross-check of OTA1 is recorded below.
      - ``loop`` bench, closed-loop cross-check
-     - Met. T1 is negative and T2 positive at DC at every corner (loop bench). The closed-loop step at OTA1's output pins (``stepcheck`` bench, tt, schematic) rises in 3.4 ns with no overshoot, as a loop with more than 70 degrees of margin should.
+     - Met. T1 is negative and T2 positive at DC at every corner (loop bench). The closed-loop step at OTA1's output pins (``stepcheck`` bench, tt, schematic) rose in 3.4 ns with no overshoot on the design before N1. It was not rerun on the quieter amp.
    * - R3
      - Power-up with every node at 0 V, or with the outputs low, can hold both input pairs off while the fixed PMOS load holds node A high and the outputs at 10 to 20 mV. The operating point behind the ac benches then has two solutions.
      - serious
      - The node-A sink is larger than the fixed half of the PMOS load, so with both pairs off node A is pulled low and the outputs rise. Every bench that starts from an operating point prints no figure unless both output common modes lie within 20 mV of vcm.
      - ``powerup`` bench, row startup, and the dc state check in every deck
-     - Met: both output common modes settle within 1.6 to 2.1 us at the five corners. The starts from every node at vdd and with vcm and iref late are D4.
+     - Met: both output common modes settle within 3.3 to 4.7 us at the five corners. The larger gate area on ``vbp`` and ``vsink`` (N1) slowed it from 1.6 to 2.1 us. The starts from every node at vdd and with vcm and iref late are D4.
    * - R4
      - At the fast corner code 31 leaves the corner at 2.013 to 2.019 MHz, so a search that demands a crossing of -3.01 dB rejects every good fast part. A dead filter runs to code 0 like a good slow part.
      - moderate
      - The procedure measures 100 kHz first and rejects the part outside 0 +/- 0.3 dB, takes every 2 MHz gain relative to it, keeps the nearer code either side of -3.01 dB or the end code, and accepts only -3.28 to -2.76 dB.
      - trim tests (stop at 31 at -2.95 dB passes, dead filter fails, stop at 0 at -3.4 dB fails), row trimmed_corner
-     - Met. The trim tests pass, and the trim bench chooses code 0 at ss (1.9834 MHz) and ff_highrc (1.9552 MHz), 12 at tt (2.0074 MHz), and 31 at ff (2.0197 MHz) and ss_lowrc (2.0466 MHz).
+     - Met. The trim tests pass, and the trim bench chooses code 0 at ss (1.9830 MHz) and ff_highrc (1.9558 MHz), 12 at tt (2.0061 MHz), and 31 at ff (2.0115 MHz) and ss_lowrc (2.0371 MHz).
    * - C1
      - Benches that name no trim code run every corner at the typical code 12. At slow passives the filter then sits near 1.59 MHz although the trimmed part ships at code 0 near 2.0 MHz, so a third harmonic from the input is attenuated by 2.6 dB instead of 1.2 dB and the resistor noise to 2 MHz reads about 5% low. A part at -59 dBc reads -60.4 dBc and passes.
      - moderate
@@ -48,13 +48,13 @@ The plan of the filter was read against the specification before any circuit was
      - serious
      - Both passive crossings are corners of the project's configuration (ss_lowrc, ff_highrc), so every row holds there. R1, Rq, R2 and R3 were scaled up by 1.1%, which centres the design code between the two ends. Runs with ideal amplifiers showed that the spread comes from the bank and the supply rather than the OTAs (Design failures).
      - row trimmed_corner at five corners, ``benches/crossings.sh`` (trim at 1.62 and 1.98 V)
-     - Met. The trim ends at 2.0466 MHz (code 31, ss_lowrc) and 1.9552 MHz (code 0, ff_highrc), 0.65 and 0.78% inside the window. At 1.98 V ss_lowrc ends at 2.0517 MHz (crossing run, schematic).
+     - Met. The trim ends at 2.0371 MHz (code 31, ss_lowrc) and 1.9558 MHz (code 0, ff_highrc), 1.11 and 0.81% inside the window. At 1.98 V ss_lowrc ends at 2.0432 MHz, 0.82% inside (trim bench, amp extracted), after the network was raised 0.42% to centre the quieter amp (Design failures, Trim centring at half the impedance).
    * - D2
      - gm7 is 2.4 to 2.5 gm1 against the rule of 4, the differential gain margins are 7.3 to 9.1 dB, and the drawn amp adds capacitance at nodes A and B and at the outputs.
      - moderate
      - The cascodes carry about 250 uA (gm7 3.7 to 3.9 gm1), Cc is 1.8 pF, the second stage 292 uA and the pair 48 uA at the old current density. Supply current at tt went from 1.95 to 2.60 mA.
      - ``loop`` bench and its four margin rows, ``integrator`` bench and row amp_margin
-     - Met with the amp extracted: phase margins of at least 68.5 degrees and gain margins of at least 10.5 dB at the five corners, and 69.9 to 74.9 degrees in the integrator at tt, ss and ff. gm7 stays short of 4 gm1.
+     - Met with the amp extracted: phase margins of at least 63.8 degrees and gain margins of at least 8.3 dB at the five corners, and 65.7 to 71.6 degrees in the integrator at tt, ss and ff (``signoff run signoff/amp.toml --release``). The quieter amp of N1 gave up about 4 degrees and 2 dB of the 68.5 degrees and 10.5 dB reached here. gm7 stays short of 4 gm1.
    * - D3
      - The codes in benches/code.spice were typed in, so a recentred or drawn design could move the trim's choice while every other bench kept judging the old code.
      - moderate
@@ -72,7 +72,7 @@ The plan of the filter was read against the specification before any circuit was
      - moderate
      - The bench now stops at the first 10 mV step where a device of either input pair, its tail or the CMFB amplifier has VDS below VDSAT, read on bench replicas that survive extraction.
      - ``headroom`` bench, row headroom, ``tests/test_bench_copies.py``
-     - Met: 140 mV at ss, limited by the CMFB half tail xm111 of A1 (116 mV of VDS above VDSAT at the target). The replicas equal the amp's own devices to six digits (schematic, both probed).
+     - Met: 140 mV at ss, limited by the CMFB half tail xm111 of A1. The replicas equal the amp's own devices to six digits (schematic, both probed, on the design before N1). The bench now watches the PMOS gate stack too (V3).
    * - D6
      - The crossings of the ranges (ss cold and ff hot at 1.62 V, ss hot, ff cold at 1.98 V, and the passive crossings) were never run.
      - required
@@ -84,16 +84,52 @@ The plan of the filter was read against the specification before any circuit was
      - serious
      - xrs3 is now 25 units of the sink resistor xr61 in series, in the schematic and in the layout alike, with the diode at 1:25, so the ratio holds with every head counted at every corner.
      - row output_cm_mismatch with the amp extracted
-     - Met: 0.5 to 2.9 mV over the ten samples, nominal below 0.05 mV.
+     - Met: 0.4 to 2.1 mV over the ten samples, nominal below 0.09 mV.
    * - M1
      - The plan takes the amp as Section II-B of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers", with one left-half-plane zero gm7/(CB+Cc) near 300 MHz (Appendix A). The NMOS pair drains into node B, the source of the PMOS cascode, so the amp is the folded arrangement of Section II-C, whose gain (equation (38) of Appendix B) has a zero in each half plane near the square root of gm7 gm5/(CA Cc). The fit of each loaded amp puts its zero in the right half plane at 398 to 588 MHz at every corner and crossing, on the schematic and the extracted amp alike.
      - minor
      - No change to the amp. The zero adds its phase lag at the loop crossovers (59 to 91 MHz), which the ``loop`` bench measures on the transistors, and the margins hold. The model fits its one zero free in either half plane, and the README and the datasheet now cite Section II-C.
      - ``loop`` bench rows, ``model`` bench figures ota1_zero_mhz and ota2_zero_mhz
-     - Margins met as in R1. Zero at +398 to +588 MHz (``make datasheet SWEEPS=model``, extracted).
+     - Margins met as in R1. With 2.3 pF of Cc (N1) the zero fell to +249 to +308 MHz at the five corners (``model`` bench in the filter sign-off, extracted), still three or more times the loop crossovers.
    * - M2
      - A part trimmed at 27 C leaves the ±3% window over temperature. Against its own 27 C figure the corner rises 2.2 to 2.9% at -40 C and falls 3.0 to 3.4% at 85 C, so 14 of 45 points of the five corners at -40, 27 and 85 C and three supplies fall outside (worst -5.53% at ff_highrc and +5.55% at ss_lowrc).
      - moderate for a user, no row
      - None in this design. The specification holds the trimmed corner at 27 C only. The drift is the resistors' temperature coefficient. From 27 to 85 C at tt, R2 and R3 rise by 3.3% and the bank at code 12 by 0.1% (``model`` bench block runs), while the corner falls by 3.3%. A trim at one temperature cannot follow it, and the datasheet states the drift.
      - ``make datasheet`` drift sweep, datasheet section Drift of the trimmed corner
      - Recorded, not a sign-off row.
+   * - V1
+     - ``vbp`` drives the fixed loads xm31/32, the sink replica xms1 and the second-stage sources xm81/82. Degenerating the loads and their replica would move ``vbp`` down by the drop, and the undegenerated xm81/82 would each carry several times their 290 uA, past the 3 mA supply limit.
+     - serious
+     - The loads are not degenerated. Their noise falls through length and overdrive (150/3), and xm81/82 (210/3) and both replicas (7.5/3) take the loads' length and finger width, so the second stage and the node-A sink hold their ratios to the loads by geometry.
+     - rows supply_current and startup (``powerup`` bench)
+     - Met: 2.51 mA at tt, start-up within 4.7 us at the five corners.
+   * - V2
+     - Degenerating the steered loads, whose diode must follow them, would divide the conductance of the ``steer`` node by about 4 and put its pole near 25 MHz, under the common-mode crossover, so the CM margin at ff would fall towards 25 to 30 degrees.
+     - serious
+     - The steered loads are not degenerated. They went from 46/0.25 to 34.5/0.75, longer against flicker and narrower to keep the steer pole, with the diode xm12 at 7.5/0.75 for the same 1:4.6. L = 1 took the CM margin to 42 degrees and was dropped (Design failures).
+     - rows ota1_cm_margin and ota2_cm_margin (``loop`` bench)
+     - Met: CM margins of 60.1 to 70.1 degrees at the five corners, lowest at ss_lowrc.
+   * - V3
+     - At 1.62 V, ss, -40 C the PMOS gate stack (VSD of the load, VSG of the cascode, and about 0.15 V for the NMOS that sets ``vbc``) has no room for 0.3 to 0.4 V of degeneration. ``steer``, ``vbc`` and ``vbp`` would fall near or below ground and the common-mode loop would saturate with the outputs high.
+     - serious
+     - No degeneration. The loads gained overdrive within the stack, and the triode device xmbc2 went from L = 0.2 to 0.24 um, which gives the loads 0.377 V of VSD against 0.247 V of VDSAT at ss, -40 C. The ``headroom`` bench now also stops where xmbp, xmbc, the fixed or the steered loads leave saturation.
+     - row headroom (``headroom`` bench), ``tests/test_bench_copies.py``
+     - Met: 140 mV at ss, still limited by the CMFB half tail xm111, so no device of the gate stack leaves saturation first.
+   * - V4
+     - With the plan's own factors the noise budget came to 100 to 110 uVrms at tt for halved resistors and quieter loads, not below 100, so the stretch row was at the edge of the topology.
+     - serious
+     - The budget was restated as an estimate, with at least 20% margin on the binding row (120 uVrms) whatever happened and the stretch row as the aim. Four attempts are recorded (Design failures, Output noise towards the stretch row).
+     - rows noise and noise_stretch, ``make noise-split``
+     - Met: 95.0 to 99.7 uVrms at the five corners, worst at ss. The stretch row is met with 0.25% to spare.
+   * - V5
+     - Halving on-chip R1 with a 1 kOhm source that does not scale gives 8.97 kOhm in total against R3 = 8.47 kOhm, a passband gain of -0.50 dB at tt and -0.71 dB at ss_lowrc. Halving lengths instead of values leaves the contact heads whole and puts R2 and R3 1.65% high.
+     - serious
+     - On-chip R1 is R3 less 1 kOhm, and every length is computed from its value with the heads counted (277.9 Ohm plus 230.3 Ohm per um at w = 1.41 um, tt, 27 C, from ngspice runs of the kit's res_high_po). R2 and R3 lie within 0.004% of their value at tt.
+     - row passband_gain (``tone`` bench), row trimmed_corner
+     - Met: passband gain -0.221 to +0.160 dB at the five corners, worst at ss_lowrc.
+   * - N1
+     - At tt, 85 C the output noise split (schematic, .noise summary) gave A1's fixed and steered loads 55.1 and 43.6 uVrms against 56.8 for its input pair, because they carry four to five times the pair current at a small overdrive. With the resistors at 83.9 uVrms, the noise row kept only 7.5% of margin and the stretch row was missed by 39%.
+     - moderate
+     - Network impedance halved (resistors at half value, banks of twice the capacitance with switches twice as wide), fixed loads 150/3, steered loads 34.5/0.75, input pair 600/0.5, node-A sinks at L = 2, Cc 2.3 pF as two plates per side. The amp was redrawn (44,355 um2).
+     - rows noise and noise_stretch, ``make noise-split`` at every corner
+     - Met: at tt the loads now give 30.4 (fixed) and 31.6 uVrms (steered) against 44.1 for the pair, and the resistors 58.5 uVrms (``make noise-split CORNER=tt``, schematic). The noise row keeps 33% of margin.

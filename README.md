@@ -1,6 +1,6 @@
 # PauBasebandTrim
 
-PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF radio receiver. It is a fully differential second-order Butterworth low-pass filter (Q = 0.707) built as an active-RC Tow-Thomas biquad, and production trim sets its -3 dB corner to 2.0 MHz with a 5-bit code on pins. Each of its two OTAs is a two-stage amplifier whose Miller capacitors return through the common-gate cascode of the first stage (Ahuja compensation). The input pair drains into that cascode's source, which makes the amp the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers". Its gain keeps a right-half-plane zero, at 398 to 588 MHz, well above the loop crossovers.
+PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF radio receiver. It is a fully differential second-order Butterworth low-pass filter (Q = 0.707) built as an active-RC Tow-Thomas biquad, and production trim sets its -3 dB corner to 2.0 MHz with a 5-bit code on pins. Each of its two OTAs is a two-stage amplifier whose Miller capacitors return through the common-gate cascode of the first stage (Ahuja compensation). The input pair drains into that cascode's source, which makes the amp the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers". Its gain keeps a right-half-plane zero, at 249 to 308 MHz, three or more times the loop crossovers.
 
 The macro has no logic. The trim code is static on pins and the trim search runs on the tester, so there is no logic testbench, reset test or digital flow, and signoff reports its logic checks as not applicable. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -20,36 +20,36 @@ Every figure below is from one `signoff run signoff/filter.toml --release` (and 
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0069 MHz | tt | extracted amp | met |
-| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9552 to 2.0466 MHz | ff_highrc, ss_lowrc | extracted amp | met |
-| OTA1 in-loop phase margin | at least 55 deg | 75.4 deg | ss_lowrc | extracted amp | met |
-| OTA2 in-loop phase margin | at least 55 deg | 68.5 deg | ss_lowrc | extracted amp | met |
-| OTA1 common-mode loop phase margin | at least 45 deg | 63.2 deg | ff | extracted amp | met |
-| OTA2 common-mode loop phase margin | at least 45 deg | 60.4 deg | ff | extracted amp | met |
-| Output common-mode error, 1 Vppd | at most 20 mV | 0.04 mV | ff | extracted amp | met |
-| Output common-mode error, 10 mismatch samples | at most 20 mV | 2.9 mV | tt | extracted amp | met |
-| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.113 dB | ss_lowrc | extracted amp | met |
-| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -88.1 dBc | ff_highrc | extracted amp | met, stretch met |
-| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 138.8 µVrms | ss | extracted amp | met, stretch missed |
-| Supply current, idle | at most 3 mA at tt | 2.60 mA | tt | extracted amp | met |
-| Start-up, common mode within 20 mV | at most 10 µs | 2.13 µs | ss_lowrc | extracted amp | met |
+| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0056 MHz | tt | extracted amp | met |
+| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9558 to 2.0371 MHz | ff_highrc, ss_lowrc | extracted amp | met |
+| OTA1 in-loop phase margin | at least 55 deg | 69.5 deg | ss_lowrc | extracted amp | met |
+| OTA2 in-loop phase margin | at least 55 deg | 63.8 deg | ss_lowrc | extracted amp | met |
+| OTA1 common-mode loop phase margin | at least 45 deg | 61.7 deg | ss_lowrc | extracted amp | met |
+| OTA2 common-mode loop phase margin | at least 45 deg | 60.1 deg | ss_lowrc | extracted amp | met |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.08 mV | ss | extracted amp | met |
+| Output common-mode error, 10 mismatch samples | at most 20 mV | 2.1 mV | tt | extracted amp | met |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.221 dB | ss_lowrc | extracted amp | met |
+| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -85.4 dBc | ff_highrc | extracted amp | met, stretch met |
+| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 99.7 µVrms | ss | extracted amp | met, stretch met |
+| Supply current, idle | at most 3 mA at tt | 2.51 mA | tt | extracted amp | met |
+| Start-up, common mode within 20 mV | at most 10 µs | 4.72 µs | ff_highrc | extracted amp | met |
 | Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 140 mV | ss | extracted amp | met |
 | Trim code (project rows) | 12 at tt, 0 at high and 31 at low passives | 12, 0, 31 | | extracted amp | met |
-| Amp phase margin in an integrator, amp alone | at least 55 deg | 69.9 deg | ff | extracted amp | met |
-| Model corner against the transistors, at the trim code | at most 2% | 0.0053% | ff | model against extracted amp | met |
-| Smallest fall of the model's corner from one code to the next (project row) | at least 0.5% | 1.252% | ss_lowrc | model | met |
-| Largest fall of the model's corner from one code to the next (project row) | at most 3% | 2.166% | ss | model | met |
+| Amp phase margin in an integrator, amp alone | at least 55 deg | 65.7 deg | ff | extracted amp | met |
+| Model corner against the transistors, at the trim code | at most 2% | 0.0145% | ff | model against extracted amp | met |
+| Smallest fall of the model's corner from one code to the next (project row) | at least 0.5% | 1.264% | ff | model | met |
+| Largest fall of the model's corner from one code to the next (project row) | at most 3% | 2.192% | ss_lowrc | model | met |
 
-The loop-gain crossovers lie at 59 to 91 MHz and the differential gain margins at 10.5 to 12.4 dB in the same run. The noise stretch row of 100 µVrms is missed at every corner (132.9 to 138.8 µVrms). The model puts 88 µVrms of that at ss, 85 C in the resistors and switches alone, so the stretch goal is out of reach without larger banks and input pairs (datasheet, Output noise density). `signoff/pending`, which CI prints, is empty.
+The loop-gain crossovers lie at 48 to 77 MHz and the differential gain margins at 8.3 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (95.0 to 99.7 µVrms), with 0.25% to spare at ss. The noise came down from 138.8 µVrms with the network impedance halved and quieter amp loads and input pair, which cost about 4 degrees of differential margin, 2 dB of gain margin and 2.6 µs of start-up against the previous design (datasheet, Output noise density). `signoff/pending`, which CI prints, is empty.
 
-The release runs of this revision, made once outside CI, ended as follows (about 14 minutes for the filter on 8 cores):
+The release runs of this revision, made once outside CI, ended as follows (14.8 minutes for the filter on 8 cores):
 
 | Command | Last line |
 |---|---|
 | `signoff run signoff/filter.toml --release` | `SIGNOFF PASS filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
 | `signoff run signoff/amp.toml --release` | `SIGNOFF PASS amp: 6 passed; not applicable: lef, rebuilt, goals` |
 
-The drawn amp measures 23,453 µm² (signoff's `amp.area_um2`, bounding box of `build/layout/amp.gds`) and passes KLayout's and Magic's DRC and netgen's LVS in `signoff run signoff/amp.toml`. Its extraction puts about 94 fF on each node A, 178 fF on each node B and 136 fF on each output.
+The drawn amp measures 44,355 µm² (signoff's `amp.area_um2`, bounding box of `build/layout/amp.gds`) and passes KLayout's and Magic's DRC and netgen's LVS in `signoff run signoff/amp.toml --release`. Its extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The wider input pair and the longer loads of the quieter design nearly doubled it from 23,453 µm².
 
 ![amp layout](doc/amp_layout.png)
 
@@ -97,7 +97,7 @@ make test      # tests of the trim procedure (creates build/venv with numpy and 
 make signoff   # builds the amp's layout, then signoff run on signoff/filter.toml and signoff/amp.toml
 ```
 
-The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 5 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 2.5 minutes on 7 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 5 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 2.5 minutes on 7 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
