@@ -138,7 +138,7 @@ Both sweeps ran on the design files of this revision. The verdicts of both sign-
      - filter sign-off
    * - Corner after trim, -40 to 85 C and 1.62 to 1.98 V
      - none
-     - -5.53 to +5.55% of 2.0 MHz
+     - -5.46 to +4.96% of 2.0 MHz
      - ff_highrc, ss_lowrc
      - recorded
      - extracted amp
@@ -291,38 +291,38 @@ The part is trimmed once at 27 C and then runs over the whole temperature and su
      - Worst error
    * - tt
      - 12
-     - 2.0570 to 2.0645
-     - 2.0046 to 2.0073
-     - 1.9406 to 1.9416
-     - +3.23% (-40 C, 1.98 V)
+     - 2.0548 to 2.0618
+     - 2.0034 to 2.0058
+     - 1.9403 to 1.9411
+     - +3.09% (-40 C, 1.98 V)
    * - ss
      - 0
-     - 2.0398 to 2.0402
-     - 1.9829 to 1.9834
-     - 1.9163 to 1.9165
+     - 2.0382 to 2.0383
+     - 1.9824 to 1.9827
+     - 1.9162 to 1.9169
      - -4.19% (85 C, 1.98 V)
    * - ff
      - 31
-     - 2.0692 to 2.0768
-     - 2.0164 to 2.0193
-     - 1.9537 to 1.9552
-     - +3.84% (-40 C, 1.98 V)
+     - 2.0598 to 2.0669
+     - 2.0085 to 2.0110
+     - 1.9472 to 1.9484
+     - +3.34% (-40 C, 1.8 V)
    * - ss_lowrc
      - 31
-     - 2.0915 to 2.1110
-     - 2.0462 to 2.0527
-     - 1.9847 to 1.9878
-     - +5.55% (-40 C, 1.98 V)
+     - 2.0809 to 2.0993
+     - 2.0366 to 2.0427
+     - 1.9764 to 1.9791
+     - +4.96% (-40 C, 1.98 V)
    * - ff_highrc
      - 0
-     - 2.0103 to 2.0106
-     - 1.9543 to 1.9547
-     - 1.8895 to 1.8897
-     - -5.53% (85 C, 1.98 V)
+     - 2.0099 to 2.0101
+     - 1.9551 to 1.9552
+     - 1.8908 to 1.8914
+     - -5.46% (85 C, 1.98 V)
 
-Each range spans the three supplies. At 27 C every point lies inside ±3% of 2.0 MHz (-2.28 to +2.64%). Against its own 27 C figure at the same supply, the corner rises by 2.2 to 2.9% at -40 C and falls by 3.0 to 3.4% at 85 C. Supply moves it by less than 0.4% except at ss_lowrc and -40 C, where it rises by 0.9% from 1.62 to 1.8 V. At tt, 27 C and 1.8 V the sweep gives 2.0069 MHz, the figure of the filter sign-off.
+Each range spans the three supplies. At 27 C every point lies inside ±3% of 2.0 MHz (-2.24 to +2.13%). Against its own 27 C figure at the same supply, the corner rises by 2.2 to 2.8% at -40 C and falls by 3.0 to 3.4% at 85 C. Supply moves it by less than 0.4% except at ss_lowrc and -40 C, where it rises by 0.9% from 1.62 to 1.98 V. At tt, 27 C and 1.8 V the sweep gives 2.0056 MHz, the figure of the filter sign-off.
 
-14 of the 45 points leave ±3% of 2.0 MHz. These are tt at -40 C and 1.8 or 1.98 V, ss and ff_highrc at 85 C, and ff and ss_lowrc at -40 C, at every supply. The specification holds the corner after trim at 27 C only, so no row of the sign-off covers this drift. Even a part trimmed to exactly 2.0 MHz at 27 C would fall by 3.0 to 3.4% at 85 C and leave the window there. The drift is the resistors' temperature coefficient. From 27 to 85 C at tt the model bench's block runs give R2 and R3 3.3% higher and the bank at code 12 0.1% higher, and the corner falls by 3.3%.
+13 of the 45 points leave ±3% of 2.0 MHz. These are tt at -40 C and 1.8 or 1.98 V, ff at -40 C and 1.8 or 1.98 V, ss and ff_highrc at 85 C and ss_lowrc at -40 C, at every supply. The specification holds the corner after trim at 27 C only, so no row of the sign-off covers this drift. Even a part trimmed to exactly 2.0 MHz at 27 C would fall by 3.0 to 3.4% at 85 C and leave the window there. The drift is the resistors' temperature coefficient, which the trim at one temperature cannot follow (design review M2).
 
 Untrimmed spread
 ----------------
@@ -337,48 +337,48 @@ The ``model`` testbench runs the transistor filter at codes 0, 12 and 31 with th
      - Code 12 (MHz)
      - Code 31 (MHz)
    * - tt, 1.8 V, 27 C
-     - 2.5252
-     - 2.0069
-     - 1.5150
+     - 2.5267
+     - 2.0055
+     - 1.5128
    * - tt, 1.8 V, 85 C
-     - 2.4404
-     - 1.9415
-     - 1.4669
+     - 2.4429
+     - 1.9410
+     - 1.4655
    * - ss, 1.62 V, -40 C, passives high
-     - 2.0398
-     - 1.6069
-     - 1.2060
+     - 2.0382
+     - 1.6072
+     - 1.2077
    * - ss, 1.62 V, 85 C, passives high
-     - 1.9165
-     - 1.5176
-     - 1.1420
+     - 1.9169
+     - 1.5189
+     - 1.1443
    * - ff, 1.98 V, 85 C, passives low
-     - 3.2298
-     - 2.5790
-     - 1.9552
+     - 3.2377
+     - 2.5769
+     - 1.9483
    * - ff, 1.62 V, 85 C, passives low
-     - 3.2305
-     - 2.5779
-     - 1.9537
+     - 3.2394
+     - 2.5765
+     - 1.9472
    * - ff, 1.98 V, -40 C, passives low
-     - 3.4373
-     - 2.7417
-     - 2.0767
+     - 3.4415
+     - 2.7361
+     - 2.0669
    * - ss_lowrc, 1.62 V, -40 C, passives low
-     - 3.4861
-     - 2.7665
-     - 2.0915
+     - 3.4887
+     - 2.7596
+     - 2.0808
    * - ff_highrc, 1.98 V, 85 C, passives high
-     - 1.8895
-     - 1.4958
-     - 1.1249
+     - 1.8908
+     - 1.4981
+     - 1.1277
 
-At the design code 12 the corner spreads from 1.4958 MHz (ff_highrc) to 2.7665 MHz (ss_lowrc), -25.2% to +38.3% of 2.0 MHz. The passives and the temperature set most of it. At the same passives and temperature the transistor corner moves it by 0.9 to 1.5% (ss_lowrc against ff at -40 C, ss at 85 C against ff_highrc).
+At the design code 12 the corner spreads from 1.4981 MHz (ff_highrc) to 2.7596 MHz (ss_lowrc), -25.1% to +38.0% of 2.0 MHz. The passives and the temperature set most of it. At the same passives and temperature the transistor corner moves it by 0.9 to 1.4% (ss_lowrc against ff at -40 C, ss at 85 C against ff_highrc).
 
 Trim step against code
 ----------------------
 
-The model gives the corner at all 32 codes from the block runs of each point. Each step from one code to the next lowers the corner by 1.25% (code 30 to 31) to 2.17% (code 0 to 1, ss) of its value at every point, so the corner falls monotonically with the code, and the nearer code of the search lies within about 1.1% of the target wherever the range reaches it. Codes 0 to 31 span a factor of 1.65 to 1.69 in corner. The transistor points at codes 0, 12 and 31 lie within 0.09% of the model at every point (largest at ff, 1.62 V, code 0). The model's amps are fitted under their load at the trim code, so its error grows a little away from that code.
+The model gives the corner at all 32 codes from the block runs of each point. Each step from one code to the next lowers the corner by 1.26% (code 30 to 31, ff) to 2.19% (code 3 to 4, ss_lowrc) of its value at every point, so the corner falls monotonically with the code, and the nearer code of the search lies within about 1.1% of the target wherever the range reaches it. Codes 0 to 31 span a factor of 1.665 to 1.688 in corner. The transistor points at codes 0, 12 and 31 lie within 0.21% of the model at every point (largest at ff, 1.62 V, code 0). The model's amps are fitted under their load at the trim code, so its error grows a little away from that code.
 
 .. image:: trim.png
    :alt: corner against trim code at tt, ss and ff, model and transistor points
@@ -394,7 +394,7 @@ The ``model`` testbench runs .noise on the transistor filter at the trim code, a
 .. image:: noise.png
    :alt: differential output noise density at tt, 85 C, transistors and model with its parts
 
-The density is 286 nV/rtHz at 10 kHz, 127 nV/rtHz at 100 kHz and 93 nV/rtHz at 1 MHz (tt, 85 C, .noise). Below 1 MHz the flicker noise of OTA1's input pair leads, and near the corner the resistors and switches take an equal share. The integrals from 10 kHz to 2 MHz are:
+The density is 167 nV/rtHz at 10 kHz, 84 nV/rtHz at 100 kHz and 69 nV/rtHz at 1 MHz (tt, 85 C, .noise). Below 1 MHz the flicker noise of OTA1 leads, and near the corner the resistors and OTA1 take equal shares. The integrals from 10 kHz to 2 MHz are:
 
 .. list-table::
    :header-rows: 1
@@ -406,36 +406,104 @@ The density is 286 nV/rtHz at 10 kHz, 127 nV/rtHz at 100 kHz and 93 nV/rtHz at 1
      - Both OTAs
      - 1 kOhm source
    * - tt, 1.8 V, code 12
-     - 135.94
-     - 135.96
-     - 82.75
-     - 107.55
-     - 8.30
-   * - ss, 1.62 V, code 0
-     - 138.82
-     - 138.83
-     - 88.00
-     - 107.06
+     - 97.45
+     - 97.47
+     - 58.57
+     - 77.46
      - 8.35
+   * - ss, 1.62 V, code 0
+     - 99.75
+     - 99.76
+     - 62.38
+     - 77.40
+     - 8.45
    * - ff, 1.98 V, code 31
-     - 132.87
-     - 132.90
-     - 76.54
-     - 108.33
-     - 8.23
+     - 94.99
+     - 95.02
+     - 54.05
+     - 77.72
+     - 8.18
    * - ff_highrc, 1.98 V, code 0
-     - 138.77
-     - 138.79
-     - 88.35
-     - 106.71
-     - 8.32
+     - 99.14
+     - 99.16
+     - 62.63
+     - 76.41
+     - 8.43
 
-The parts add in power. The 100 uVrms stretch goal is out of reach for this design. At ss and 85 C the resistors and switches alone give 88 uVrms, which leaves 47 uVrms for both amps, less than half of their present share. Lower resistances would need larger banks for the same corner, and quieter amps larger input pairs, which the area and current of this design do not allow.
+The parts add in power. The stretch goal of 100 uVrms is met at every point, by 0.25% at ss.
+
+``make noise-split`` splits the same .noise run by device group, with the amp as its schematic so that its devices keep their names. At 85 C it gives (uVrms, flicker part in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt, code 12
+     - ss, code 0
+     - ff, code 31
+     - ss_lowrc, code 31
+     - ff_highrc, code 0
+   * - OTA1 input pair
+     - 44.1 (28.6)
+     - 44.5 (28.6)
+     - 43.6 (28.5)
+     - 44.2 (28.4)
+     - 43.9 (28.8)
+   * - OTA1 fixed loads
+     - 30.4 (9.1)
+     - 30.5 (8.9)
+     - 30.3 (9.4)
+     - 30.3 (8.8)
+     - 30.5 (9.5)
+   * - OTA1 steered loads
+     - 31.6 (19.9)
+     - 31.5 (19.5)
+     - 31.7 (20.4)
+     - 31.3 (19.3)
+     - 31.9 (20.5)
+   * - OTA1 node-A sinks
+     - 29.3 (9.9)
+     - 28.2 (9.1)
+     - 30.7 (10.9)
+     - 32.3 (11.4)
+     - 26.8 (8.7)
+   * - OTA1, all
+     - 68.8
+     - 68.6
+     - 69.0
+     - 69.9
+     - 67.8
+   * - OTA2, all
+     - 35.4
+     - 35.5
+     - 35.6
+     - 36.0
+     - 35.1
+   * - R1, Rq, R2, R3 and switches
+     - 58.5
+     - 62.3
+     - 54.0
+     - 53.7
+     - 62.6
+   * - 1 kOhm source
+     - 8.3
+     - 8.4
+     - 8.2
+     - 8.2
+     - 8.4
+   * - Total
+     - 97.3
+     - 99.6
+     - 94.9
+     - 95.6
+     - 99.1
+
+The network lies within 0.2% of the model's resistor share at tt. Against the previous design (138.8 uVrms at ss) the network impedance was halved, which took the resistors from 88.0 to 62.4 uVrms at ss, and OTA1's loads, pair and sinks were lengthened or widened, which took both OTAs from 107.1 to 77.4 uVrms. Four attempts are recorded in Design failures (Output noise towards the stretch row). The noise figures of the amp's own device groups come from its schematic, and the integrals above from the extracted amp.
 
 Model
 -----
 
-The model (``model/``) solves the biquad by nodal analysis with each amp as its measured gain under its own filter load, one zero and three poles fitted from 1 kHz to 200 MHz (two poles where the third lies beyond that band), its input capacitance and its output impedance, each bank as its series capacitance, switch resistance and two shunt capacitances at 2 MHz, and the kit resistors at the corner. The ``model`` testbench makes those block runs through signoff at each corner and compares the model with the transistor filter. At tt it fits:
+The model (``model/``) solves the biquad by nodal analysis with each amp as its measured gain under its own filter load, one zero and three poles fitted from 1 kHz to 200 MHz (two poles where the third lies beyond that band), its input capacitance and its output impedance, each bank as its series capacitance, switch resistance and two shunt capacitances at 2 MHz, and the kit resistors at the corner. The ``model`` testbench makes those block runs through signoff at each corner and compares the model with the transistor filter. At tt, 27 C it fits (filter sign-off):
 
 .. list-table::
    :header-rows: 1
@@ -447,19 +515,19 @@ The model (``model/``) solves the biquad by nodal analysis with each amp as its 
      - Zero
      - Input capacitance
    * - OTA1
-     - 64.4 dB
-     - 51.4 kHz
-     - 393 MHz
-     - +504 MHz
-     - 645 fF
+     - 66.2 dB
+     - 34.5 kHz
+     - 265 MHz
+     - +288 MHz
+     - 1506 fF
    * - OTA2
-     - 68.1 dB
-     - 33.6 kHz
-     - 342 MHz
-     - +499 MHz
-     - 647 fF
+     - 71.7 dB
+     - 18.5 kHz
+     - 243 MHz
+     - +286 MHz
+     - 1509 fF
 
-The zero lies in the right half plane at every point (398 to 588 MHz), as equation (38) of Appendix B of the reference above gives for the folded arrangement. The left-half-plane zero of that equation does not show below 200 MHz.
+The zero lies in the right half plane at every corner of the filter sign-off (249 to 308 MHz), as equation (38) of Appendix B of the reference above gives for the folded arrangement. The left-half-plane zero of that equation does not show below 200 MHz.
 
 Layout
 ------
@@ -473,4 +541,4 @@ Only the amp is drawn. It measures 44,355 um2 (signoff's ``amp.area_um2``, the b
 Reproduction
 ------------
 
-The drift sweep runs with ``make datasheet`` (about 5 minutes on three cores), the model sweep with ``make datasheet SWEEPS=model`` (about 2.5 minutes on seven cores), and the plots with ``make datasheet-plots``, which draws from the committed data alone. The sweeps are not part of CI.
+The drift sweep runs with ``make datasheet`` (about 8 minutes on three cores), the model sweep with ``make datasheet SWEEPS=model`` (about 5 minutes on three cores, both while the crossing runs shared the machine), and the plots with ``make datasheet-plots``, which draws from the committed data alone. The sweeps are not part of CI.

@@ -92,7 +92,7 @@ The plan of the filter was read against the specification before any circuit was
      - ``loop`` bench rows, ``model`` bench figures ota1_zero_mhz and ota2_zero_mhz
      - Margins met as in R1. With 2.3 pF of Cc (N1) the zero fell to +249 to +308 MHz at the five corners (``model`` bench in the filter sign-off, extracted), still three or more times the loop crossovers.
    * - M2
-     - A part trimmed at 27 C leaves the ±3% window over temperature. Against its own 27 C figure the corner rises 2.2 to 2.9% at -40 C and falls 3.0 to 3.4% at 85 C, so 14 of 45 points of the five corners at -40, 27 and 85 C and three supplies fall outside (worst -5.53% at ff_highrc and +5.55% at ss_lowrc).
+     - A part trimmed at 27 C leaves the ±3% window over temperature. Against its own 27 C figure the corner rises 2.2 to 2.8% at -40 C and falls 3.0 to 3.4% at 85 C, so 13 of 45 points of the five corners at -40, 27 and 85 C and three supplies fall outside (worst -5.46% at ff_highrc and +4.96% at ss_lowrc, drift sweep of the quieter design, amp extracted).
      - moderate for a user, no row
      - None in this design. The specification holds the trimmed corner at 27 C only. The drift is the resistors' temperature coefficient. From 27 to 85 C at tt, R2 and R3 rise by 3.3% and the bank at code 12 by 0.1% (``model`` bench block runs), while the corner falls by 3.3%. A trim at one temperature cannot follow it, and the datasheet states the drift.
      - ``make datasheet`` drift sweep, datasheet section Drift of the trimmed corner
