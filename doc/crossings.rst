@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with a low supply, cold and high passives, and fast transistors with a high supply, hot and low passives. The shortest bench of each block was also run once at the crossings of those ranges, outside CI, by ``benches/crossings.sh``. Each run is one ``signoff sim signoff/filter.toml BENCH`` command with the options below. ``benches/crossings.sh --schematic`` ran every block as a schematic (logs in ``build/crossings-schematic``), and ``benches/crossings.sh`` ran the amp extracted from its layout with the bias tree and the banks as schematics (logs in ``build/crossings``). Both runs were made on this revision of the design.
+The sign-off corners pair slow transistors with a low supply, cold and high passives, and fast transistors with a high supply, hot and low passives. The shortest bench of each block was also run once at the crossings of those ranges, outside CI, by ``benches/crossings.sh``. Each run is one ``signoff sim signoff/filter.toml BENCH`` command with the options below. ``benches/crossings.sh`` ran the amp extracted from its layout with the bias tree and the banks as schematics (logs in ``build/crossings``), on the quieter design of this revision. The schematic run (``benches/crossings.sh --schematic``) was not repeated for it.
 
 .. list-table::
    :header-rows: 1
@@ -54,76 +54,48 @@ Each crossing runs at the code that the 27 C trim chooses for its passives (0 hi
 Amp
 ---
 
-``loop`` bench, return ratio of each amp in the closed filter. Margins are OTA1 / OTA2, the crossover is OTA1's.
+``loop`` bench, return ratio of each amp in the closed filter, amp extracted. Margins are OTA1 / OTA2, the crossover is OTA1's.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - DM margin (deg), schematic
-     - DM gain margin (dB), schematic
-     - CM margin (deg), schematic
-     - Crossover (MHz), schematic
-     - DM margin (deg), extracted
-     - DM gain margin (dB), extracted
-     - CM margin (deg), extracted
-     - Crossover (MHz), extracted
+     - DM margin (deg)
+     - DM gain margin (dB)
+     - CM margin (deg)
+     - Crossover (MHz)
    * - ss_cold_low
-     - 80.7 / 75.8
-     - 11.3 / 11.7
-     - 77.0 / 75.0
-     - 75
-     - 80.3 / 75.3
-     - 11.0 / 11.2
-     - 71.7 / 69.7
-     - 72
-   * - ff_hot_low
-     - 76.8 / 69.7
-     - 11.2 / 11.6
-     - 68.9 / 65.8
-     - 76
-     - 76.3 / 69.2
-     - 10.9 / 11.1
-     - 62.9 / 59.8
-     - 72
-   * - ss_hot
-     - 81.5 / 76.4
-     - 11.3 / 11.7
-     - 75.2 / 73.1
+     - 76.2 / 72.0
+     - 9.1 / 9.6
+     - 68.9 / 68.1
      - 60
-     - 81.1 / 75.9
-     - 11.0 / 11.1
-     - 69.9 / 67.7
-     - 57
-   * - ff_cold_high
-     - 76.3 / 69.6
-     - 11.4 / 12.1
-     - 71.2 / 68.4
-     - 101
-     - 75.9 / 69.2
-     - 11.1 / 11.5
-     - 65.1 / 62.4
-     - 96
-   * - ss_lowrc
-     - 75.9 / 69.1
-     - 10.8 / 11.2
-     - 70.2 / 67.2
-     - 95
-     - 75.4 / 68.5
-     - 10.5 / 10.7
-     - 64.6 / 61.8
-     - 90
-   * - ff_highrc
-     - 81.0 / 75.8
-     - 12.3 / 13.0
-     - 75.8 / 73.7
-     - 62
-     - 80.6 / 75.4
-     - 12.0 / 12.4
-     - 70.1 / 68.0
+   * - ff_hot_low
+     - 71.0 / 65.0
+     - 9.1 / 9.0
+     - 62.0 / 60.1
      - 59
+   * - ss_hot
+     - 77.7 / 73.3
+     - 9.5 / 9.8
+     - 68.2 / 67.2
+     - 46
+   * - ff_cold_high
+     - 69.4 / 63.6
+     - 9.0 / 9.2
+     - 64.4 / 62.7
+     - 81
+   * - ss_lowrc
+     - 69.5 / 63.8
+     - 8.4 / 8.3
+     - 61.7 / 60.1
+     - 76
+   * - ff_highrc
+     - 76.6 / 71.9
+     - 10.5 / 10.7
+     - 70.1 / 69.1
+     - 48
 
-The extraction costs the common-mode loop 5 to 6 degrees and the differential loop less than one. The lowest common-mode margin, 59.8 degrees at ff_hot_low, leaves 14.8 degrees to the limit.
+The lowest DM margin, 63.6 degrees at ff_cold_high, leaves 8.6 degrees to the limit, and the lowest CM margin, 60.1 degrees at ff_hot_low and ss_lowrc, leaves 15.1 degrees. The gain margins of 8.3 to 10.7 dB lie about 2 dB below those of the previous design, because of the wider input pair on node B.
 
 Banks and network
 -----------------
@@ -136,61 +108,45 @@ Banks and network
    * - Process, supply, passives
      - Options
      - Code
-     - Relative gain (dB), schematic
-     - Corner (MHz), schematic
-     - Relative gain (dB), extracted
-     - Corner (MHz), extracted
+     - Relative gain (dB)
+     - Corner (MHz)
    * - ss, 1.62 V, high
      - ``--corner ss``
      - 0
-     - -3.101
-     - 1.9820
-     - -3.094
-     - 1.9834
+     - -3.099
+     - 1.9830
    * - ff, 1.62 V, low
      - ``--corner ff --at vdd=1.62``
      - 31
-     - -2.941
-     - 2.0153
-     - -2.934
-     - 2.0168
+     - -2.969
+     - 2.0090
    * - ff, 1.98 V, low
      - ``--corner ff``
      - 31
-     - -2.927
-     - 2.0184
-     - -2.920
-     - 2.0197
+     - -2.957
+     - 2.0115
    * - ss, 1.62 V, low
      - ``--corner ss_lowrc``
      - 31
-     - -2.807
-     - 2.0452
-     - -2.800
-     - 2.0466
+     - -2.838
+     - 2.0371
    * - ss, 1.98 V, low
      - ``--corner ss_lowrc --at vdd=1.98``
      - 31
-     - -2.777
-     - 2.0517
-     - -2.770
-     - 2.0531
+     - -2.811
+     - 2.0432
    * - ff, 1.62 V, high
      - ``--corner ff_highrc --at vdd=1.62``
      - 0
-     - -3.244
-     - 1.9534
-     - -3.238
-     - 1.9548
+     - -3.239
+     - 1.9557
    * - ff, 1.98 V, high
      - ``--corner ff_highrc``
      - 0
-     - -3.241
-     - 1.9538
-     - -3.236
-     - 1.9552
+     - -3.238
+     - 1.9558
 
-Slow transistors with low passives at 1.98 V are the tightest case. The trim passes there by 0.01 dB (2.0531 MHz against 2.06 MHz, extracted), because the bank's switches and the higher supply raise the corner with every bit on.
+The two ends of the range now keep the same room. Slow transistors with low passives at 1.98 V end 0.82% below 2.06 MHz, and fast transistors with high passives 0.81% above 1.94 MHz, against 0.40% and 0.78% before the network was raised by 0.42% (Design failures, Trim centring at half the impedance).
 
 ``response`` bench at the crossing's own temperature and the trim code. This is the part trimmed at 27 C and then run at the crossing, not a sign-off row.
 
@@ -198,28 +154,21 @@ Slow transistors with low passives at 1.98 V are the tightest case. The trim pas
    :header-rows: 1
 
    * - Crossing
-     - Corner (MHz), schematic
-     - Corner (MHz), extracted
+     - Corner (MHz)
    * - ss_cold_low
-     - 2.0384
-     - 2.0398
+     - 2.0382
    * - ff_hot_low
-     - 1.9522
-     - 1.9537
+     - 1.9472
    * - ss_hot
-     - 1.9152
-     - 1.9165
+     - 1.9169
    * - ff_cold_high
-     - 2.0755
-     - 2.0768
+     - 2.0669
    * - ss_lowrc
-     - 2.0901
-     - 2.0915
+     - 2.0809
    * - ff_highrc
-     - 1.8882
-     - 1.8895
+     - 1.8908
 
-Against the trim runs above, the trimmed corner moves by -3.1 to -3.4% from 27 to 85 C and by +2.2 to +2.8% from 27 to -40 C (extracted). The specification holds the corner at 27 C only, and the share of each block in this drift was not separated.
+Against the trim runs above, the trimmed corner moves by -3.1 to -3.3% from 27 to 85 C and by +2.2 to +2.8% from 27 to -40 C. The specification holds the corner at 27 C only, and the share of each block in this drift was not separated.
 
 Bias and start-up
 -----------------
@@ -230,60 +179,39 @@ Bias and start-up
    :header-rows: 1
 
    * - Crossing
-     - From 0 V (us), schematic
-     - From vdd (us), schematic
-     - Late references (us), schematic
-     - From 0 V (us), extracted
-     - From vdd (us), extracted
-     - Late references (us), extracted
-     - Supply current (mA), extracted
+     - From 0 V (us)
+     - From vdd (us)
+     - Late references (us)
+     - Supply current (mA)
    * - ss_cold_low
-     - 2.10
-     - 1.22
-     - 2.00
-     - 2.13
-     - 1.26
-     - 2.02
-     - 2.37
+     - 3.47
+     - 2.21
+     - 3.25
+     - 2.28
    * - ff_hot_low
-     - 1.67
-     - 0.71
-     - 1.58
-     - 1.71
-     - 0.72
-     - 1.61
-     - 2.56
+     - 3.10
+     - 1.01
+     - 2.96
+     - 2.49
    * - ss_hot
-     - 1.75
-     - 0.90
-     - 1.66
-     - 1.78
-     - 0.93
-     - 1.69
-     - 2.53
-   * - ff_cold_high
-     - 1.85
-     - 1.15
-     - 1.80
-     - 1.89
-     - 1.13
-     - 1.83
-     - 2.67
-   * - ss_lowrc
-     - 2.10
-     - 1.03
-     - 2.00
-     - 2.13
+     - 3.31
      - 1.06
-     - 2.02
-     - 2.37
+     - 3.17
+     - 2.46
+   * - ff_cold_high
+     - 4.59
+     - 1.17
+     - 4.30
+     - 2.55
+   * - ss_lowrc
+     - 3.35
+     - 2.08
+     - 3.13
+     - 2.28
    * - ff_highrc
-     - 1.60
-     - 0.84
-     - 1.55
-     - 1.64
-     - 0.84
-     - 1.58
-     - 2.77
+     - 4.72
+     - 0.96
+     - 4.58
+     - 2.67
 
-Every case settles at every crossing, at most 2.13 us after the supply and 2.02 us after the late references.
+Every case settles at every crossing, at most 4.72 us after the supply and 4.58 us after the late references. Against the previous design these times about doubled, because the long fixed loads and sinks put more gate area on ``vbp`` and ``vsink``.

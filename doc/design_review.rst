@@ -66,7 +66,7 @@ The plan of the filter was read against the specification before any circuit was
      - minor
      - Benches ``powerup_high`` and ``powerup_late`` run both cases. They are recorded, not sign-off rows.
      - ``benches/crossings.sh``, Crossings
-     - Both settle at every crossing, within 1.26 us from vdd and 2.02 us after the late references, amp extracted (Crossings).
+     - Both settle at every crossing, within 2.21 us from vdd and 4.58 us after the late references, amp extracted (Crossings, quieter design).
    * - D5
      - The headroom bench stopped on a 0.1 dB gain loss or a 20 mV common-mode move, which the loop gain hides until the stage collapses, so it read 210 mV at ss while the CMFB half tails had left saturation at 160 mV.
      - moderate
@@ -78,7 +78,7 @@ The plan of the filter was read against the specification before any circuit was
      - required
      - ``benches/crossings.sh`` runs the shortest bench of each block there, on the schematic and with the amp extracted.
      - ``benches/crossings.sh``, Crossings
-     - Every block works at every crossing and no figure misses a limit, schematic and extracted. The tightest case is ss with low passives at 1.98 V, where the trim passes by 0.01 dB at 2.0531 MHz (extracted). The trimmed part drifts by -3.4 to +2.8% over temperature, which no row covers (Crossings).
+     - Every block works at every crossing and no figure misses a limit, amp extracted (the quieter design was not rerun as a schematic). The trim ends 0.82% inside the window at ss with low passives and 1.98 V (2.0432 MHz) and 0.81% inside at ff with high passives (1.9557 MHz). The trimmed part drifts by -3.3 to +2.8% over temperature, which no row covers (Crossings).
    * - E1
      - On the first run with the amp extracted, the output common-mode error over ten mismatch samples rose to 31.7 mV (four samples above 20 mV) and the nominal error to 1.5 mV. The layout had split the sink-bias resistor xrs3 into seven series segments, each with its own contact heads, so it came out about 13% above the schematic's single device and the node-A sinks ran above their design current. The slow CMFB path then sat near the end of its range.
      - serious

@@ -97,7 +97,7 @@ make test      # tests of the trim procedure (creates build/venv with numpy and 
 make signoff   # builds the amp's layout, then signoff run on signoff/filter.toml and signoff/amp.toml
 ```
 
-The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 20 minutes on 5 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
