@@ -52,7 +52,7 @@ The plan of the filter was read against the specification before any circuit was
    * - D2
      - gm7 is 2.4 to 2.5 gm1 against the rule of 4, the differential gain margins are 7.3 to 9.1 dB, and the drawn amp adds capacitance at nodes A and B and at the outputs.
      - moderate
-     - The cascodes carry about 250 uA (gm7 3.7 to 3.9 gm1), Cc is 1.8 pF, the second stage 292 uA and the pair 48 uA at the old current density. Supply current at tt went from 1.95 to 2.60 mA.
+     - The cascodes carry about 250 uA (gm7 3.7 to 3.9 gm1), Cc is 1.8 pF (2.3 pF since N1), the second stage 292 uA and the pair 48 uA at the old current density. Supply current at tt went from 1.95 to 2.60 mA.
      - ``loop`` bench and its four margin rows, ``integrator`` bench and row amp_margin
      - Met with the amp extracted: phase margins of at least 63.8 degrees and gain margins of at least 8.3 dB at the five corners, and 65.7 to 71.6 degrees in the integrator at tt, ss and ff (``signoff run signoff/amp.toml --release``). The quieter amp of N1 gave up about 4 degrees and 2 dB of the 68.5 degrees and 10.5 dB reached here. gm7 stays short of 4 gm1.
    * - D3
