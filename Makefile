@@ -8,7 +8,7 @@ PLOTS ?= drift trim noise responses
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim stepcheck noise-split clean layout layout-png crossings crossings-schematic datasheet datasheet-plots
+.PHONY: all venv test signoff sim stepcheck noise-split clean layout layout-png bias-png crossings crossings-schematic datasheet datasheet-plots
 
 all: test signoff
 
@@ -25,6 +25,7 @@ test: venv
 signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/amp.toml
+	signoff run signoff/bias.toml
 
 sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -41,10 +42,10 @@ noise-split: venv
 	signoff sim $(CONFIG) noise_split --corner $(CORNER) --schematic --at temp=85 --out build/noise-split/$(CORNER)
 	column -t -s, build/noise-split/$(CORNER)/spec/noise_split/*/noise_split.csv
 
-# amp layout from its magic script, and a picture of it
+# drawn layouts from their magic scripts, and pictures of them
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/amp.gds
+layout: build/layout/amp.gds build/layout/bias.gds
 
 # magic exits 0 when the script fails, so the gds must be new
 build/layout/amp.gds: layout/amp.tcl spice/amp.spice
@@ -53,8 +54,17 @@ build/layout/amp.gds: layout/amp.tcl spice/amp.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/amp.tcl </dev/null >build/layout/magic.log 2>&1
 	test -f $@
 
+build/layout/bias.gds: layout/bias.tcl spice/bias.spice
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bias.tcl </dev/null >build/layout/bias-magic.log 2>&1
+	test -f $@
+
 layout-png: build/layout/amp.gds
 	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/amp.gds doc/amp_layout.png
+
+bias-png: build/layout/bias.gds
+	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/bias.gds doc/bias_layout.png
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: venv layout

@@ -94,10 +94,10 @@ Two commands do everything on a fresh machine of this kind (the tools below must
 
 ```
 make test      # tests of the trim procedure (creates build/venv with numpy and pytest)
-make signoff   # builds the amp's layout, then signoff run on signoff/filter.toml and signoff/amp.toml
+make signoff   # builds the layouts, then signoff run on signoff/filter.toml, signoff/amp.toml and signoff/bias.toml
 ```
 
-The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn amp and bias tree, which `make layout` builds from their scripts into `build/layout/amp.gds` and `build/layout/bias.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
@@ -133,7 +133,8 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 | spice/network.spice | the four banks and eight resistors of the biquad |
 | spice/filter.spice | the macro |
 | layout/amp.tcl | Magic script that draws the amp from the kit's device generators, with its sizes read from spice/amp.spice |
-| layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`) |
+| layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`), and doc/bias_layout.png (`make bias-png`) |
+| layout/bias.tcl | Magic script that draws the bias tree in two common-centroid rows, with its sizes read from spice/bias.spice |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
 | model/ | the model of errors and noise and its command bench, and the noise split by device group (`model/split.py`) |
