@@ -34,7 +34,11 @@ A first version of the slow path sat 3.8 mV off at ss, because its pair and mirr
 Junction diode of the switch well
 ---------------------------------
 
-The kit's parasitic diode between the switch p-well and the deep n-well (diode_pw2dn) was first placed on each summing node. Its series resistance is divided by the area, which is given in square micrometres, so the diode put about 1e11 S on an internal node. The operating point then pushed about 4 uA into each summing node, which moved them by up to 26 mV, and every transient of the whole filter stopped at about 10 ns with "Timestep too small". A plain capacitor of 47 fF from each summing node to vdd now stands for the junction, which is the diode's own capacitance at 0.9 V of reverse bias for an estimated 120 um2 well. Its leakage is not modelled.
+The kit's parasitic diode between the switch p-well and the deep n-well (diode_pw2dn) was first placed on each summing node. Its series resistance is divided by the area, which is given in square micrometres, so the diode put about 1e11 S on an internal node. The operating point then pushed about 4 uA into each summing node, which moved them by up to 26 mV, and every transient of the whole filter stopped at about 10 ns with "Timestep too small". A plain capacitor of 47 fF from each summing node to vdd then stood for the junction, the diode's own capacitance at 0.9 V of reverse bias for an estimated 120 um2 well, with no leakage.
+
+Other units do not mend it. In the kit's combined models the diode is a level 3 diode whose cj is scaled by 1e-12 and whose rs is 900e-12 ohm, and ngspice divides rs by the area too. With the area in um2 (240 and 66 um) the capacitance is right, 87 fF at 0.9 V and tt, but the series resistance is 3.75 pOhm, which is the 2.7e11 S above. With the area in m2 (240e-12 and 66e-6) the resistance is a sane 3.75 Ohm, but the capacitance falls to 2e-20 F. The same holds with and without scale=1e-6. Magic does not extract this diode either, so it could not pass LVS.
+
+Now that the bank is drawn, the junction comes from the extraction: Magic puts the p-well over the deep n-well on sum as a plain capacitor, 104 fF of wiring between sum and vdd in each bank. ``benches/capbank.sp`` measures the capacitance from vdd to sum at 2 MHz, 166 fF at tt with the switches' own junctions, and stops with an error below the 94 fF that the schematic used to carry, which the bank's schematic alone (57 fF) does not reach.
 
 Switch resistance at the slow corner
 ------------------------------------

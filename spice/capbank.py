@@ -8,9 +8,11 @@ OUTPUT = Path(__file__).with_name("capbank.spice")
 # unit mim square, 161.3 fF at tt with the model's edge growth
 UNIT_SIDE = 8.83
 
-# fixed 0.75 C as eight plates of 0.937 pF
+# fixed 0.75 C as eight plates of 0.937 pF less the drawn bank's own wiring. the layout adds
+# 118 fF at code 12 (top plate straps over the bottom plates, bit nodes to sum), so the plates
+# are 0.17 um short of 21.5 um and the extracted bank keeps the schematic's capacitance at code 12
 FIXED_PLATES = 8
-FIXED_SIDE = 21.5
+FIXED_SIDE = 21.33
 
 # switch width per device, scaled with the bit down to bit 2
 SWITCH_WIDTH = {4: 72.0, 3: 36.0, 2: 18.0, 1: 12.0, 0: 8.0}
@@ -20,8 +22,8 @@ FINGER_MAX = 9.0
 # contacted diffusion length beside each gate
 DIFFUSION = 0.29
 
-# estimated wire loads on the bit nodes
-BIT_WIRE = {4: "28f", 3: "17f", 2: "11f", 1: "7f", 0: "6f"}
+# dummy units of the drawn array, a ring around the 8 by 4 bits and one inside
+DUMMIES = 29
 
 
 def junctions(width, fingers):
@@ -80,7 +82,6 @@ def bit_lines(bit):
             f"xc{bit}_{index} {node} out sky130_fd_pr__cap_mim_m3_1 "
             f"w={UNIT_SIDE:g} l={UNIT_SIDE:g}"
         )
-    lines.append(f"cw{bit} {node} vss {BIT_WIRE[bit]}")
     return lines
 
 
@@ -103,17 +104,17 @@ def netlist():
 
     lines += [
         "",
-        "* p-well on sum to deep n-well on vdd, one well of about 240 um2 and 66 um",
-        "* around all five nmos. this is the kit's diode_pw2dn capacitance at 0.9 V",
-        "* reverse, tt, as a plain capacitor. the diode itself divides its 900e-12 ohm",
-        "* series resistance by the area, and the 1e11 S that results puts microamps",
-        "* of round-off current into sum at the operating point.",
-        "cwell sum vdd 94f",
+        "* dummy units of the array, both plates on out as drawn. lvs drops shorted",
+        "* devices on both sides, they are listed so that the netlist names every plate",
+    ]
+    for index in range(DUMMIES):
+        lines.append(
+            f"xd{index} out out sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE:g} l={UNIT_SIDE:g}"
+        )
+    lines += [
         "",
-        "* wire loads, estimated",
-        "cws sum vss 42f",
-        "* bottom plates and wiring on out, estimated",
-        "cwo out vss 200f",
+        "* the switch p-well on sum over its deep n-well on vdd is left to the extraction,",
+        "* which puts it on sum as a plain capacitor; benches/capbank.sp refuses a bank without it",
         ".ends capbank",
     ]
     return "\n".join(lines) + "\n"
