@@ -17,9 +17,9 @@ xr2n vcm s2p 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
 * the kit's mim model is area only, so the bank's eight fixed plates and the code's units are one
 * device of the same total area on each side, which also avoids a zero-area device at code 0
 .param edge = {sw_cap_mim_dw*1e6}
-.param wide = {(8*(21.5 + edge)^2 + code*(8.83 + edge)^2)/(21.5 + edge) - edge}
-xcfp s2n outp sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.5
-xcfn s2p outn sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.5
+.param wide = {(8*(21.33 + edge)^2 + code*(8.83 + edge)^2)/(21.33 + edge) - edge}
+xcfp s2n outp sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.33
+xcfn s2p outn sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.33
 
 * dc path
 * an integrator alone has no dc feedback. rq of the lossy integrator across each capacitor sets the

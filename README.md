@@ -53,6 +53,10 @@ The drawn amp measures 44,355 µm² (signoff's `amp.area_um2`, bounding box of `
 
 ![amp layout](doc/amp_layout.png)
 
+The drawn capacitor bank measures 21,612 µm² (`capbank.area_um2`) and passes DRC and LVS in `signoff run signoff/capbank.toml`, whose one row holds the capacitance between sum and out at code 31 over code 0 against the span of the trim. Its 31 units lie in an 8 by 4 array inside a ring of dummy units, each bit point-symmetric about the centre, with the fixed plates below the array and the switches in a deep n-well beside them. The extraction adds 41 fF between sum and out, 6 to 14 fF between each bit node and sum, and 104 fF between sum and vdd, most of it the switch p-well over its deep n-well, so the fixed plates are 21.33 um rather than 21.5 um and the bank holds the schematic's capacitance at code 12.
+
+![capacitor bank layout](doc/capbank_layout.png)
+
 ## Verification
 
 The benches are plain ngspice decks in `benches/`, except the trim search, which is a command bench (`python3 -m trim.bench`). signoff supplies the models, corner, temperature and mismatch seed. Every deck drives 1 Vppd through 1 kΩ per leg, loads each output with 2 pF, feeds `iref` from a current source and the code pins through 1 kΩ, and runs at the code that the 27 C trim chooses for the corner's own passives (`benches/code.spice`). Every deck that starts from an operating point measures nothing unless both output common modes lie within 20 mV of `vcm`, because the filter has a second DC state with its outputs near ground.
@@ -70,6 +74,7 @@ The benches are plain ngspice decks in `benches/`, except the trim search, which
 | model | command | `fc_error_pct`, the model's corner against the transistor filter's at the trim code, `step_min_pct` and `step_max_pct` over the 32 codes, and the model's noise beside .noise |
 | noise_split | command, not a sign-off row | the output noise of .noise by device group (each amp's pair, loads, sinks and the rest, each resistor pair, the switches, the source), whole and flicker, with `make noise-split CORNER=ss` at 85 C on the amp's schematic |
 | integrator | ac, double injection, `signoff/amp.toml` | `pm_deg` of one amp closing A2's integrator alone, with crossover and gain margin |
+| capbank | ac at 2 MHz, `signoff/capbank.toml` | `span_ratio`, one bank's capacitance from sum to out at code 31 over code 0, with sum held at 0.9 V and out driven; the run stops if the switch well's junction is missing from sum |
 | powerup_high | tran from every node at vdd, not a sign-off row | `settle_us` |
 | powerup_late | tran, `vcm` and `iref` 5 µs after the supply, not a sign-off row | `settle_us` from their arrival |
 | stepcheck | tran, not a sign-off row | overshoot and rise time of a 1 mV step at OTA1's output pins (`make stepcheck`) |
@@ -94,10 +99,10 @@ Two commands do everything on a fresh machine of this kind (the tools below must
 
 ```
 make test      # tests of the trim procedure (creates build/venv with numpy and pytest)
-make signoff   # builds the amp's layout, then signoff run on signoff/filter.toml and signoff/amp.toml
+make signoff   # builds the layouts, then signoff run on signoff/filter.toml, signoff/amp.toml and signoff/capbank.toml
 ```
 
-The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn amp and capacitor banks, which `make layout` builds from their scripts into `build/layout/amp.gds` and `build/layout/capbank.gds`. `.ci/run` runs the tests, builds the layouts, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
@@ -105,8 +110,8 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 |---|---|
 | ngspice 45 | every bench |
 | sky130A PDK under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the combined models, and Magic's device generators |
-| Magic 8.3 | draws the amp from `layout/amp.tcl` |
-| KLayout, netgen | DRC and LVS of the amp, run by signoff; KLayout's Python draws the layout picture |
+| Magic 8.3 | draws the amp from `layout/amp.tcl` and the capacitor bank from `layout/capbank.tcl` |
+| KLayout, netgen | DRC and LVS of the drawn blocks, run by signoff; KLayout's Python draws the layout pictures |
 | signoff | the sign-off of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. |
 | Python 3 with numpy, pytest | trim procedure and its tests, installed into `build/venv` from PyPI |
 | matplotlib | datasheet plots, installed into `build/venv` from PyPI by `make datasheet-plots` |
@@ -133,11 +138,12 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 | spice/network.spice | the four banks and eight resistors of the biquad |
 | spice/filter.spice | the macro |
 | layout/amp.tcl | Magic script that draws the amp from the kit's device generators, with its sizes read from spice/amp.spice |
-| layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`) |
+| layout/capbank.tcl | Magic script that draws the capacitor bank, with its sizes read from spice/capbank.spice |
+| layout/amp_png.py | draws doc/amp_layout.png and doc/capbank_layout.png from the built GDS (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
 | model/ | the model of errors and noise and its command bench, and the noise split by device group (`model/split.py`) |
 | datasheet/ | sweeps of the datasheet (`sweep.py`) and its plots (`plots.py`) |
 | tests/ | tests of the trim procedure, of the model and its bench's readers, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the filter and the amp, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout picture, and in doc/data/ the sweep results behind the datasheet |
+| signoff/ | the sign-off configurations of the filter, the amp and the capacitor bank, the locked limits and the pending list |
+| doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout pictures, and in doc/data/ the sweep results behind the datasheet |
