@@ -38,7 +38,7 @@ The kit's parasitic diode between the switch p-well and the deep n-well (diode_p
 
 Other units do not mend it. In the kit's combined models the diode is a level 3 diode whose cj is scaled by 1e-12 and whose rs is 900e-12 ohm, and ngspice divides rs by the area too. With the area in um2 (240 and 66 um) the capacitance is right, 87 fF at 0.9 V and tt, but the series resistance is 3.75 pOhm, which is the 2.7e11 S above. With the area in m2 (240e-12 and 66e-6) the resistance is a sane 3.75 Ohm, but the capacitance falls to 2e-20 F. The same holds with and without scale=1e-6. Magic does not extract this diode either, so it could not pass LVS.
 
-Now that the bank is drawn, the junction comes from the extraction: Magic puts the p-well over the deep n-well on sum as a plain capacitor, 104 fF of wiring between sum and vdd in each bank. ``benches/capbank.sp`` measures the capacitance from vdd to sum at 2 MHz, 166 fF at tt with the switches' own junctions, and stops with an error below the 94 fF that the schematic used to carry, which the bank's schematic alone (57 fF) does not reach.
+Now that the bank is drawn, the junction comes from the extraction: Magic puts the p-well over the deep n-well on sum as a plain capacitor, 104 fF of wiring between sum and vdd in each bank. That is 0.12 fF/um2 over the 951 um2 well with no sidewall, while the kit's diode gives about 0.28 fF/um2 and 0.3 fF/um at 0.9 V, about 300 fF for this well, so the extraction reads the junction low by a factor of about 3. ``benches/capbank.sp`` measures the capacitance from vdd to sum at 2 MHz, 166 fF at tt with the switches' own junctions, and stops with an error below the 94 fF that the schematic used to carry, which the bank's schematic alone (57 fF) does not reach.
 
 Switch resistance at the slow corner
 ------------------------------------
