@@ -26,6 +26,7 @@ signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/amp.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/capbank.toml
 
 sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -42,10 +43,10 @@ noise-split: venv
 	signoff sim $(CONFIG) noise_split --corner $(CORNER) --schematic --at temp=85 --out build/noise-split/$(CORNER)
 	column -t -s, build/noise-split/$(CORNER)/spec/noise_split/*/noise_split.csv
 
-# drawn layouts from their magic scripts, and pictures of them
+# drawn blocks from their magic scripts, and pictures of them
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/amp.gds build/layout/bias.gds
+layout: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds
 
 # magic exits 0 when the script fails, so the gds must be new
 build/layout/amp.gds: layout/amp.tcl spice/amp.spice
@@ -60,8 +61,15 @@ build/layout/bias.gds: layout/bias.tcl spice/bias.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bias.tcl </dev/null >build/layout/bias-magic.log 2>&1
 	test -f $@
 
-layout-png: build/layout/amp.gds
+build/layout/capbank.gds: layout/capbank.tcl spice/capbank.spice
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/capbank.tcl </dev/null >build/layout/magic_capbank.log 2>&1
+	test -f $@
+
+layout-png: build/layout/amp.gds build/layout/capbank.gds
 	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/amp.gds doc/amp_layout.png
+	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/capbank.gds doc/capbank_layout.png
 
 bias-png: build/layout/bias.gds
 	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/bias.gds doc/bias_layout.png
