@@ -25,6 +25,7 @@ test: venv
 signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/amp.toml
+	signoff run signoff/resistors.toml
 
 sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -41,10 +42,10 @@ noise-split: venv
 	signoff sim $(CONFIG) noise_split --corner $(CORNER) --schematic --at temp=85 --out build/noise-split/$(CORNER)
 	column -t -s, build/noise-split/$(CORNER)/spec/noise_split/*/noise_split.csv
 
-# amp layout from its magic script, and a picture of it
+# drawn blocks from their magic scripts, and pictures of them
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/amp.gds
+layout: build/layout/amp.gds build/layout/resistors.gds
 
 # magic exits 0 when the script fails, so the gds must be new
 build/layout/amp.gds: layout/amp.tcl spice/amp.spice
@@ -53,8 +54,15 @@ build/layout/amp.gds: layout/amp.tcl spice/amp.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/amp.tcl </dev/null >build/layout/magic.log 2>&1
 	test -f $@
 
-layout-png: build/layout/amp.gds
+build/layout/resistors.gds: layout/resistors.tcl spice/resistors.spice
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/resistors.tcl </dev/null >build/layout/resistors.log 2>&1
+	test -f $@
+
+layout-png: build/layout/amp.gds build/layout/resistors.gds
 	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/amp.gds doc/amp_layout.png
+	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/resistors.gds doc/resistors_layout.png
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: venv layout

@@ -9,9 +9,33 @@ ibias vdd ibias 20u
 * amp with its outputs cut at the pins, cmfb sense on the load side as in the filter
 xa s2p s2n a2p a2n outp outn vcm ibias vdd 0 amp
 
+* resistors as the resistors block draws them, units in series
+.subckt chain_r2 a b
+xu0 a n1 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu1 n1 n2 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu3 n3 n4 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu4 n4 n5 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu5 n5 b 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+.ends chain_r2
+.subckt chain_rq a b
+xu0 a n1 0 sky130_fd_pr__res_high_po w=1.41 l=5.33
+xu1 n1 n2 0 sky130_fd_pr__res_high_po w=1.41 l=5.33
+xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=5.33
+xu3 n3 b 0 sky130_fd_pr__res_high_po w=1.41 l=5.33
+.ends chain_rq
+.subckt chain_r3 a b
+xu0 a n1 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu1 n1 n2 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu3 n3 n4 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu4 n4 n5 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu5 n5 b 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+.ends chain_r3
+
 * input resistors r2, driven from the common mode as from the first amp
-xr2p vcm s2n 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
-xr2n vcm s2p 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
+xr2p vcm s2n chain_r2
+xr2n vcm s2p chain_r2
 
 * feedback capacitors at the design code
 * the kit's mim model is area only, so the bank's eight fixed plates and the code's units are one
@@ -24,12 +48,12 @@ xcfn s2p outn sky130_fd_pr__cap_mim_m3_1 w={wide} l=21.5
 * dc path
 * an integrator alone has no dc feedback. rq of the lossy integrator across each capacitor sets the
 * operating point and is about 35 times the capacitor's reactance at the 100 mhz crossover
-xrqp outp s2n 0 sky130_fd_pr__res_high_po w=1.41 l=24.92
-xrqn outn s2p 0 sky130_fd_pr__res_high_po w=1.41 l=24.92
+xrqp outp s2n chain_rq
+xrqn outn s2p chain_rq
 
 * loads, r3 into the first amp's virtual ground and 2 pf
-xr3p outp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
-xr3n outn vcm 0 sky130_fd_pr__res_high_po w=1.41 l=35.725
+xr3p outp vcm chain_r3
+xr3n outn vcm chain_r3
 clp outp 0 2p
 cln outn 0 2p
 

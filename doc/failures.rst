@@ -179,3 +179,10 @@ Amp layout script
 - Magic exits 0 when the script fails, so ``make layout`` deletes the GDS first and requires a new one.
 - Drain and source metal on the same finger end gave 98 fF at node A, 172 fF at node B and 118 fF at each output (extracted). Tapping them at opposite finger ends brought these to 66, 132 and 101 fF.
 
+
+Resistor ratios under mismatch
+------------------------------
+
+The ``ratio_match`` row of ``signoff/resistors.toml`` is not met. Its ten fixed-seed samples at tt read 0.64 to 1.47% of worst ratio error against 0.55% (extracted row, ``signoff run signoff/resistors.toml``), with the largest error on r1/r3. Without mismatch every ratio lies within 0.1% of its design value at all five corners.
+
+The kit gives each res_high_po contact head a spread of 6.3%/sqrt(w) and the body 2.06%/sqrt(w l), so at w = 1.41 a head of about 220 Ohm spreads by 12 Ohm, more than the 9 Ohm of a 5 um body. The interleaved row has 21 units in each half, and every unit brings its own heads, so the six ratio errors spread by 0.41 to 0.71% (one sigma over the ten samples). The same bench and seeds on the previous network, one device for each resistor, spread by 0.46 to 0.68% and read 0.48 to 1.21% of worst ratio error (``signoff sim`` on a copy of the block with those devices, schematic). Neither arrangement meets the row, so the limit is out of reach at this width. Wider units of the same values lower the spread of a unit to about 0.4 times at w = 2.85 and 0.2 times at w = 5.73, at four and sixteen times the resistor area and substrate capacitance.

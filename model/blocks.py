@@ -10,6 +10,7 @@ from trim.tone import CaptureError, check_common_mode, common_mode_errors, read_
 
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "spice/network.spice"
+RESISTOR_BLOCK = ROOT / "spice/resistors.spice"
 FILTER = ROOT / "spice/filter.spice"
 CODE = ROOT / "benches/code.spice"
 SUPPLIES = ROOT / "benches/supplies.spice"
@@ -165,30 +166,45 @@ def _control(lines):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"]
 
 
-def network_resistors(path=NETWORK):
+def network_resistors(path=RESISTOR_BLOCK):
+    """Model, width, unit length and unit count of r1, rq, r2 and r3, from the p half of the block."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} does not exist")
     found = {}
     for line in path.read_text().splitlines():
         fields = line.split("$")[0].split()
-        if fields and fields[0].lower() in RESISTORS.values():
-            if len(fields) < 5:
-                raise BenchError(f"{path}: cannot read the resistor line {line.strip()!r}")
-            parameters = dict(re.findall(r"(\w+)=([^\s]+)", " ".join(fields[5:])))
-            try:
-                found[fields[0].lower()] = (fields[4], float(parameters["w"]), float(parameters["l"]))
-            except (KeyError, ValueError):
-                raise BenchError(f"{path}: no numeric w and l on {fields[0]}") from None
+        unit = re.match(r"^(x\w+)_(\d+)$", fields[0].lower()) if fields else None
+        if not unit or unit.group(1) not in RESISTORS.values():
+            continue
+        if len(fields) < 5:
+            raise BenchError(f"{path}: cannot read the resistor line {line.strip()!r}")
+        parameters = dict(re.findall(r"(\w+)=([^\s]+)", " ".join(fields[5:])))
+        try:
+            size = (fields[4], float(parameters["w"]), float(parameters["l"]))
+        except (KeyError, ValueError):
+            raise BenchError(f"{path}: no numeric w and l on {fields[0]}") from None
+        found.setdefault(unit.group(1), {})[int(unit.group(2))] = size
+    devices = {}
     for name, instance in RESISTORS.items():
-        if instance not in found:
+        units = found.get(instance)
+        if not units:
             raise BenchError(f"{path}: no {instance}, the {name} resistor")
-    return {name: found[instance] for name, instance in RESISTORS.items()}
+        if sorted(units) != list(range(len(units))):
+            raise BenchError(f"{path}: the units of {instance} are not numbered 0 to {len(units) - 1}")
+        if len(set(units.values())) != 1:
+            raise BenchError(f"{path}: the units of {instance} differ in size")
+        devices[name] = (*units[0], len(units))
+    return devices
 
 
-def resistor_line(name, first, second, body, device):
-    model, width, length = device
-    return f"{name} {first} {second} {body} {model} w={width:g} l={length:g}"
+def resistor_lines(name, first, second, body, device):
+    model, width, length, count = device
+    nodes = [first, *(f"{name}_{index}" for index in range(1, count)), second]
+    return [
+        f"{name}_{index} {nodes[index]} {nodes[index + 1]} {body} {model} w={width:g} l={length:g}"
+        for index in range(count)
+    ]
 
 
 def code_sources(code, vdd):
@@ -212,7 +228,7 @@ def resistor_deck(env, devices, output):
     lines += _includes(env)
     lines += [f"vhigh high 0 {VCM + RESISTOR_HALF_SPAN:g}", f"vlow low 0 {VCM - RESISTOR_HALF_SPAN:g}"]
     for name, device in devices.items():
-        lines.append(resistor_line(f"x{name}", "high", f"m{name}", 0, device))
+        lines += resistor_lines(f"x{name}", "high", f"m{name}", 0, device)
         lines.append(f"vm{name} m{name} low 0")
     lets = [f"let {name} = {2 * RESISTOR_HALF_SPAN:g}/i(vm{name})" for name in devices]
     lines += _control(["op", *lets, f"wrdata {output} {' '.join(devices)}"])
@@ -280,10 +296,10 @@ def first_loads(outp, outn, devices):
     return [
         f"xc1p quiet {outn} d0 d1 d2 d3 d4 vdd 0 capbank",
         f"xc1n quiet {outp} d0 d1 d2 d3 d4 vdd 0 capbank",
-        resistor_line("xrqp", outn, "quiet", 0, devices["rq"]),
-        resistor_line("xrqn", outp, "quiet", 0, devices["rq"]),
-        resistor_line("xr2p", outn, "quiet", 0, devices["r2"]),
-        resistor_line("xr2n", outp, "quiet", 0, devices["r2"]),
+        *resistor_lines("xrqp", outn, "quiet", 0, devices["rq"]),
+        *resistor_lines("xrqn", outp, "quiet", 0, devices["rq"]),
+        *resistor_lines("xr2p", outn, "quiet", 0, devices["r2"]),
+        *resistor_lines("xr2n", outp, "quiet", 0, devices["r2"]),
     ]
 
 
@@ -291,8 +307,8 @@ def second_loads(outp, outn, devices):
     return [
         f"xc2p quiet {outp} d0 d1 d2 d3 d4 vdd 0 capbank",
         f"xc2n quiet {outn} d0 d1 d2 d3 d4 vdd 0 capbank",
-        resistor_line("xr3p", outn, "quiet", 0, devices["r3"]),
-        resistor_line("xr3n", outp, "quiet", 0, devices["r3"]),
+        *resistor_lines("xr3p", outn, "quiet", 0, devices["r3"]),
+        *resistor_lines("xr3n", outp, "quiet", 0, devices["r3"]),
         f"cloadp {outp} 0 {LOAD:g}",
         f"cloadn {outn} 0 {LOAD:g}",
     ]
@@ -412,7 +428,7 @@ def trim_code(env, workdir):
     return _whole_code(read_values(workdir / output, ["trim_code"])["trim_code"], workdir / output)
 
 
-def resistors(env, workdir, network=NETWORK):
+def resistors(env, workdir, network=RESISTOR_BLOCK):
     devices = network_resistors(network)
     output = "resistors_op.txt"
     run(workdir, "resistors", resistor_deck(env, devices, output), [output])
@@ -449,7 +465,7 @@ def read_amp_run(workdir, index, outputs=None):
     return AmpRun(frequency, drive["gain"], drive["admittance"], inject["impedance"], noise_frequency, noise)
 
 
-def amps(env, workdir, code, network=NETWORK):
+def amps(env, workdir, code, network=RESISTOR_BLOCK):
     devices = network_resistors(network)
     outputs = amp_outputs()
     run(workdir, "amps", amp_deck(env, code, env["vdd"], devices), list(outputs.values()))

@@ -25,7 +25,14 @@ AMP_GROUPS = {
     "cmfb": ["xm9", "xm10", "xm111", "xm112", "xm12", "xm12c", "xm13", "xm13c", "xm14", "xm15", "xm16",
              "xm17", "xm18", "xm19", "xra", "xrb", "xrd"],
 }
-NETWORK_GROUPS = {"r1": ["xr1p", "xr1n"], "rq": ["xrqp", "xrqn"], "r2": ["xr2p", "xr2n"], "r3": ["xr3p", "xr3n"]}
+# resistors of the network's xres block, by unit chain
+NETWORK_GROUPS = {
+    "r1": ["xr1p", "xr1n"],
+    "rq": ["xrqp", "xrqn"],
+    "r2": ["xr2p", "xr2n"],
+    "r3": ["xr3p", "xr3n"],
+    "dummies": ["xdummy1", "xdummy2"],
+}
 BENCH_GROUPS = {"source": ["rsp", "rsn"], "pins": ["rvcm", "rref", "rd0", "rd1", "rd2", "rd3", "rd4"]}
 
 # the sum of the shares and ngspice's own total differ by its integration of each share
@@ -124,9 +131,10 @@ def group_of(element):
     if parts[1] == "xbias":
         return "bias_tree"
     if parts[1] == "xnet":
-        if len(parts) == 3:
+        if parts[2] == "xres" and len(parts) == 4:
+            chain = re.sub(r"_\d+$", "", parts[3])
             for group, names in NETWORK_GROUPS.items():
-                if parts[2] in names:
+                if chain in names:
                     return group
             return None
         if parts[2].startswith("xc") and len(parts) == 4:

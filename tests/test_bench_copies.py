@@ -26,16 +26,37 @@ def test_replicas_follow_the_amp():
         assert size == amp[f"xm{name}"], f"replica size{name} differs from xm{name} in the amp"
 
 
-def resistor_lengths(text):
-    return {name: length for name, length in re.findall(r"^(xr\w+) .*res_high_po w=1\.41 l=(\S+)", text, re.M)}
+def block_units(text):
+    units = {}
+    for name, index, length in re.findall(r"^(xr\w+)_(\d+) .*res_high_po w=1\.41 l=(\S+)", text, re.M):
+        units.setdefault(name, {})[int(index)] = length
+    return {name: [found[index] for index in sorted(found)] for name, found in units.items()}
 
 
-def test_integrator_resistors_follow_the_network():
-    network = resistor_lengths((ROOT / "spice/network.spice").read_text())
-    deck = resistor_lengths((ROOT / "benches/integrator.sp").read_text())
-    assert set(deck) == {"xr2p", "xr2n", "xrqp", "xrqn", "xr3p", "xr3n"}
-    for name, length in deck.items():
-        assert length == network[name], f"{name} in the integrator bench differs from the network"
+def bench_chains(text):
+    chains = {}
+    for name, body in re.findall(r"^\.subckt chain_(\w+) a b\n(.*?)^\.ends", text, re.M | re.S):
+        chains[name] = re.findall(r"^xu\d+ .*res_high_po w=1\.41 l=(\S+)", body, re.M)
+    return chains
+
+
+def test_integrator_resistors_follow_the_block():
+    block = block_units((ROOT / "spice/resistors.spice").read_text())
+    deck = (ROOT / "benches/integrator.sp").read_text()
+    chains = bench_chains(deck)
+    assert set(chains) == {"r2", "rq", "r3"}
+    for name, lengths in chains.items():
+        for half in "pn":
+            assert lengths == block[f"x{name}{half}"], f"chain_{name} in the integrator bench differs from the block"
+    instances = dict(re.findall(r"^(xr\w+) \S+ \S+ chain_(\w+)$", deck, re.M))
+    assert instances == {f"x{name}{half}": name for name in chains for half in "pn"}
+
+
+def test_chain_reader_sees_a_changed_unit():
+    deck = (ROOT / "benches/integrator.sp").read_text()
+    changed = deck.replace("xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=4.95", "xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=4.96", 1)
+    assert changed != deck
+    assert bench_chains(changed)["r2"] != bench_chains(deck)["r2"]
 
 
 def test_integrator_capacitor_follows_the_bank():

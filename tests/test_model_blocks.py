@@ -239,17 +239,45 @@ def test_ngspice_grids():
 def test_network_resistors():
     devices = blocks.network_resistors()
     assert set(devices) == {"r1", "rq", "r2", "r3"}
-    for model, width, length in devices.values():
+    for model, width, length, count in devices.values():
         assert model == "sky130_fd_pr__res_high_po"
         assert width == 1.41
-    assert devices["r1"][2] > devices["rq"][2]
+        assert count > 1
+    assert devices["r2"] == devices["r3"]
+    assert devices["r1"][2] * devices["r1"][3] > devices["rq"][2] * devices["rq"][3]
+
+
+def test_resistor_chain_known_answer():
+    lines = blocks.resistor_lines("xr2p", "a", "b", 0, ("sky130_fd_pr__res_high_po", 1.41, 4.95, 3))
+    assert lines == [
+        "xr2p_0 a xr2p_1 0 sky130_fd_pr__res_high_po w=1.41 l=4.95",
+        "xr2p_1 xr2p_1 xr2p_2 0 sky130_fd_pr__res_high_po w=1.41 l=4.95",
+        "xr2p_2 xr2p_2 b 0 sky130_fd_pr__res_high_po w=1.41 l=4.95",
+    ]
 
 
 def test_network_resistor_missing(tmp_path):
-    path = tmp_path / "network.spice"
-    text = blocks.NETWORK.read_text()
+    path = tmp_path / "resistors.spice"
+    text = blocks.RESISTOR_BLOCK.read_text()
     path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xr3p")) + "\n")
     with pytest.raises(BenchError, match="xr3p"):
+        blocks.network_resistors(path)
+
+
+def test_network_resistor_unit_missing(tmp_path):
+    path = tmp_path / "resistors.spice"
+    text = blocks.RESISTOR_BLOCK.read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xr2p_1 ")) + "\n")
+    with pytest.raises(BenchError, match="xr2p are not numbered"):
+        blocks.network_resistors(path)
+
+
+def test_network_resistor_units_differ(tmp_path):
+    path = tmp_path / "resistors.spice"
+    text = blocks.RESISTOR_BLOCK.read_text()
+    lines = [line.replace("l=", "l=1") if line.startswith("xrqp_2 ") else line for line in text.splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="xrqp differ"):
         blocks.network_resistors(path)
 
 

@@ -32,19 +32,23 @@ def test_group_names():
     assert group_of("xdut.xa2.xm41") == "a2_steered_loads"
     assert group_of("xdut.xa1.xrs3_12") == "a1_local_bias"
     assert group_of("xdut.xa2.x17") == "a2_other"
-    assert group_of("xdut.xnet.xrqn") == "rq"
+    assert group_of("xdut.xnet.xres.xrqn_3") == "rq"
+    assert group_of("xdut.xnet.xres.xr2p_0") == "r2"
+    assert group_of("xdut.xnet.xres.xdummy2") == "dummies"
     assert group_of("xdut.xnet.xc2n.xswp3") == "switches"
     assert group_of("xdut.xbias.xm5") == "bias_tree"
     assert group_of("rsn") == "source"
     assert group_of("rd3") == "pins"
     assert group_of("xdut.xnet.xr9p") is None
+    assert group_of("xdut.xnet.xres.xr9p_0") is None
+    assert group_of("xdut.xnet.xrqn") is None
     assert group_of("rstray") is None
 
 
 def test_unknown_element_fails():
     _, whole, flicker = read_shares(GOOD)
-    whole["xdut.xnet.xr9p"] = 1e-6
-    flicker["xdut.xnet.xr9p"] = 0.0
+    whole["xdut.xnet.xres.xr9p_0"] = 1e-6
+    flicker["xdut.xnet.xres.xr9p_0"] = 0.0
     with pytest.raises(CaptureError, match="xr9p"):
         split(whole, flicker)
 

@@ -1,0 +1,297 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir [file join $build resistors_cells]
+cd [file join $build resistors_cells]
+foreach stale [glob -nocomplain *.mag] {file delete $stale}
+
+# p half from the row end to the centre, the n half mirrors it about the centre
+set order {xrq xr2 xr3 xr1 xr3 xr1 xr2 xr3 xr2 xr1 xrq xr3 xr2 xr1 xrq xr2 xrq xr3 xr2 xr3 xr1}
+set ring_gap 60      ;# between guard rings, over the 0.27 um tap spacing (0.3 um)
+set clearance 200    ;# from the rings to the first track (1 um)
+set pitch 120        ;# between tracks (0.6 um)
+
+# track of each net in its channel, counted out from the row. Links of one resistor in one
+# channel never overlap, so they share a track; the port nets follow.
+array set lane {
+    bottom,xr1 0 bottom,xrq 1 bottom,xr2 2 bottom,xr3 3 bottom,s1 4 bottom,o1 5 bottom,s2 6 bottom,out 7
+    top,xr1 0 top,xrq 1 top,xr2 2 top,xr3 3 top,in 4
+}
+set ports {inp inn s1p s1n o1p o1n s2p s2n outp outn vss}
+
+# coordinates are in internal units of 5 nm
+# unit lengths and chain ends from the schematic
+proc read_schematic {path} {
+    global chains dummies
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set dummies {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line \$] 0]]
+        if {![regexp {^(x\w+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po\s+w=1\.41\s+l=(\S+)$} \
+                $line -> name plus minus l]} continue
+        if {[regexp {^(x\w+)_(\d+)$} $name -> base index]} {
+            dict set chains $base $index [list $plus $minus $l]
+        } elseif {$plus eq "vss" && $minus eq "vss"} {
+            lappend dummies $l
+        } else {
+            error "$name is neither a unit nor a dummy"
+        }
+    }
+    if {[llength $dummies] != 2} {error "the row needs two dummies, the schematic has [llength $dummies]"}
+}
+
+# generated cells are written once to read back their shapes
+proc cell_shapes {cell} {
+    writeall force $cell
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set shapes [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            if {$layer ne "checkpaint"} {dict lappend shapes $layer [list $x0 $y0 $x1 $y1]}
+        }
+        if {[regexp {^string FIXED_BBOX (.*)$} $line -> bbox]} {dict set shapes fixed $bbox}
+    }
+    return $shapes
+}
+
+proc bounds {shapes} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    dict for {layer rects} $shapes {
+        if {$layer eq "fixed"} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+        }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# one generated cell for each unit length
+proc unit_cell {l} {
+    global unit_cells
+    if {![info exists unit_cells($l)]} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $l nx 1]
+        snap internal
+        set unit_cells($l) [list $cell [cell_shapes $cell]]
+    }
+    return $unit_cells($l)
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# drawn shapes by layer and net, checked for spacing to other nets
+array set spacing {m1 28 m2 28}
+array set drawn {m1 {} m2 {}}
+
+proc shape {layer net x0 y0 x1 y1} {
+    global drawn spacing
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    set s $spacing($layer)
+    foreach item $drawn($layer) {
+        lassign $item other a b c d
+        if {$other eq $net} continue
+        if {$x0 < $c + $s && $a < $x1 + $s && $y0 < $d + $s && $b < $y1 + $s} {
+            error "$layer $net \[$x0 $y0 $x1 $y1\] too close to $item"
+        }
+    }
+    lappend drawn($layer) [list $net $x0 $y0 $x1 $y1]
+    paint_box $layer $x0 $y0 $x1 $y1
+}
+
+proc via1 {net x y} {
+    shape m1 $net [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    shape m2 $net [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
+proc mcon {x y} {
+    paint_box mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+}
+
+proc centre {rect} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+}
+
+read_schematic [file join $root spice resistors.spice]
+dict for {name units} $chains {
+    dict for {index unit} $units {unit_cell [lindex $unit 2]}
+}
+foreach l $dummies {unit_cell $l}
+load resistors -force
+box values 0 0 0 0
+
+# row slots, west to east: dummy, p half, mirrored n half, dummy
+set slots [list dummy]
+set seen [dict create]
+foreach base $order {
+    dict incr seen $base
+    lappend slots [list ${base}p [expr {[dict get $seen $base] - 1}]]
+}
+foreach slot [lreverse [lrange $slots 1 end]] {
+    lassign $slot name index
+    lappend slots [list [string range $name 0 end-1]n $index]
+}
+lappend slots dummy
+
+# every chain fills its slots, nearest the row end first
+foreach half {p n} {
+    dict for {base count} $seen {
+        set size [dict size [dict get $chains $base$half]]
+        if {$size != $count} {error "$base$half has $size units in the schematic and $count in the row"}
+    }
+}
+
+# placement, guard rings side by side
+set x 0
+set dummy 0
+set number 0
+foreach slot $slots {
+    if {$slot eq "dummy"} {
+        set l [lindex $dummies $dummy]
+        incr dummy
+        set name xdummy$dummy
+        set slot [list $name 0]
+    } else {
+        lassign $slot name index
+        set l [lindex [dict get $chains $name [expr {[dict size [dict get $chains $name]] - 1 - $index}]] 2]
+    }
+    lassign [unit_cell $l] cell shapes
+    lassign [dict get $shapes fixed] fx0 fy0 fx1 fy1
+    lassign [bounds [dict filter $shapes key psubdiff locali]] bx0 by0 bx1 by1
+    set dx [expr {$x - $bx0}]
+    set dy [expr {-($fy0 + $fy1) / 2}]
+    box values [expr {$fx0 + $dx}] [expr {$fy0 + $dy}] [expr {$fx0 + $dx}] [expr {$fy0 + $dy}]
+    getcell $cell
+    identify unit$number
+    set heads [lsort -integer -index 1 [dict get $shapes xpolycontact]]
+    lassign [centre [lindex $heads 0]] hx hy
+    set low [list [expr {$hx + $dx}] [expr {$hy + $dy}]]
+    lassign [centre [lindex $heads end]] hx hy
+    set high [list [expr {$hx + $dx}] [expr {$hy + $dy}]]
+    lappend placed [list $slot [expr {$bx0 + $dx}] [expr {$by0 + $dy}] [expr {$bx1 + $dx}] [expr {$by1 + $dy}] $low $high]
+    set x [expr {$x + ($bx1 - $bx0) + $ring_gap}]
+    incr number
+}
+set west [lindex [lindex $placed 0] 1]
+set east [lindex [lindex $placed end] 3]
+set south 1e9
+set north -1e9
+foreach item $placed {
+    set south [expr {min($south, [lindex $item 2])}]
+    set north [expr {max($north, [lindex $item 4])}]
+}
+
+proc lane_y {channel index} {
+    global south north clearance pitch
+    if {$channel eq "bottom"} {return [expr {$south - $clearance - $pitch * $index}]}
+    return [expr {$north + $clearance + $pitch * $index}]
+}
+
+# rings joined on locali across each gap at mid height
+for {set i 0} {$i < [llength $placed] - 1} {incr i} {
+    set left [lindex [lindex $placed $i] 3]
+    set right [lindex [lindex $placed [expr {$i + 1}]] 1]
+    paint_box locali [expr {$left - 34}] -60 [expr {$right + 34}] 60
+}
+
+# heads of each chain, nearest the row end first, as bottom and top
+foreach item $placed {
+    lassign $item slot x0 y0 x1 y1 low high
+    lassign $slot name index
+    dict set heads $name $index [list $low $high]
+}
+
+# head to its track: m1 down or up from the head, via1 on the track
+set reach [dict create]
+proc strap {net point channel key} {
+    global lane reach
+    if {![info exists lane($channel,$key)]} {error "no track for $key in the $channel channel"}
+    lassign $point x y
+    set ty [lane_y $channel $lane($channel,$key)]
+    shape m1 $net [expr {$x - 40}] $y [expr {$x + 40}] $ty
+    via1 $net $x $ty
+    dict lappend reach $net [list $ty $x]
+}
+
+# schematic unit _0 sits nearest the centre, so a chain walked from the row end enters at its last node
+dict for {name units} $chains {
+    set count [dict size $units]
+    set base [string range $name 0 end-1]
+    set first [lindex [dict get $units [expr {$count - 1}]] 1]
+    set last [lindex [dict get $units 0] 0]
+    for {set m 0} {$m < $count} {incr m} {
+        lassign [dict get $heads $name $m] low high
+        set entry [expr {$m % 2 == 0 ? $low : $high}]
+        set exit [expr {$m % 2 == 0 ? $high : $low}]
+        set channel [expr {$m % 2 == 0 ? "top" : "bottom"}]
+        if {$m == 0} {
+            strap $first $entry bottom [string range $first 0 end-1]
+        }
+        if {$m == $count - 1} {
+            set side [expr {$m % 2 == 0 ? "top" : "bottom"}]
+            strap $last $exit $side [string range $last 0 end-1]
+        } else {
+            strap $name.$m $exit $channel $base
+            lassign [dict get $heads $name [expr {$m + 1}]] low high
+            strap $name.$m [expr {$m % 2 == 0 ? $high : $low}] $channel $base
+        }
+    }
+}
+
+# tracks: links between their heads, ports out to their own end of the row
+set mid [expr {($west + $east) / 2}]
+dict for {net points} $reach {
+    set y [lindex [lindex $points 0] 0]
+    set xs {}
+    foreach point $points {lappend xs [lindex $point 1]}
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    if {[lsearch $ports $net] >= 0} {
+        if {$x1 < $mid} {set x0 $west} else {set x1 $east}
+        dict set ends $net [expr {$x1 < $mid ? $west + 40 : $east - 40}] $y
+    }
+    shape m2 $net [expr {$x0 - 40}] [expr {$y - 40}] [expr {$x1 + 40}] [expr {$y + 40}]
+}
+
+# dummies and the outer rings to vss on m1
+foreach item [list [lindex $placed 0] [lindex $placed end]] side {west east} {
+    lassign $item slot x0 y0 x1 y1 low high
+    set xr [expr {$side eq "west" ? $x0 + 17 : $x1 - 17}]
+    shape m1 vss [expr {$xr - 40}] [expr {[lindex $low 1] - 100}] [expr {$xr + 40}] [expr {[lindex $high 1] + 100}]
+    foreach head [list $low $high] {
+        lassign $head hx hy
+        shape m1 vss [expr {min($xr, $hx) - 40}] [expr {$hy - 80}] [expr {max($xr, $hx) + 40}] [expr {$hy + 80}]
+        mcon $xr $hy
+    }
+    mcon $xr 0
+    if {$side eq "west"} {dict set ends vss $xr 0}
+}
+
+# ports
+proc pin {name layer index x y} {
+    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $name c $layer
+    port make $index
+}
+set index 1
+foreach net $ports {
+    if {![dict exists $ends $net]} {error "port $net has no metal"}
+    lassign [dict get $ends $net] x y
+    pin $net [expr {$net eq "vss" ? "metal1" : "metal2"}] $index $x $y
+    incr index
+}
+
+select top cell
+gds write [file join $build resistors.gds]
+quit -noprompt

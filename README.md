@@ -40,7 +40,7 @@ Every figure below is from one `signoff run signoff/filter.toml --release` (and 
 | Smallest fall of the model's corner from one code to the next (project row) | at least 0.5% | 1.264% | ff | model | met |
 | Largest fall of the model's corner from one code to the next (project row) | at most 3% | 2.192% | ss_lowrc | model | met |
 
-The loop-gain crossovers lie at 48 to 77 MHz and the differential gain margins at 8.3 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (95.0 to 99.7 µVrms), with 0.25% to spare at ss. The noise came down from 138.8 µVrms with the network impedance halved and quieter amp loads and input pair, which cost about 4 degrees of differential margin, 2 dB of gain margin and 2.6 µs of start-up against the previous design (datasheet, Output noise density). `signoff/pending`, which CI prints, is empty.
+The loop-gain crossovers lie at 48 to 77 MHz and the differential gain margins at 8.3 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (95.0 to 99.7 µVrms), with 0.25% to spare at ss. The noise came down from 138.8 µVrms with the network impedance halved and quieter amp loads and input pair, which cost about 4 degrees of differential margin, 2 dB of gain margin and 2.6 µs of start-up against the previous design (datasheet, Output noise density). `signoff/pending`, which CI prints, was empty at that release and now holds the resistors' ratio row.
 
 The release runs of this revision, made once outside CI, ended as follows (14.8 minutes for the filter on 8 cores):
 
@@ -52,6 +52,16 @@ The release runs of this revision, made once outside CI, ended as follows (14.8 
 The drawn amp measures 44,355 µm² (signoff's `amp.area_um2`, bounding box of `build/layout/amp.gds`) and passes KLayout's and Magic's DRC and netgen's LVS in `signoff run signoff/amp.toml --release`. Its extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The wider input pair and the longer loads of the quieter design nearly doubled it from 23,453 µm².
 
 ![amp layout](doc/amp_layout.png)
+
+## Resistors
+
+The eight integrator resistors are one block, `resistors` in `spice/resistors.spice`, drawn as a single row of res_high_po units of w = 1.41 µm, each in its own guard ring. R1 is five units of l = 5.31 µm, Rq four of 5.33 µm, and R2 and R3 six each of 4.95 µm, so every unit is about 1.5 kΩ and each value counts the contact heads of all its units. At tt the extracted block reads 7504.1, 6021.7, 8507.5 and 8507.5 Ω against 7510, 6020, 8510 and 8510 Ω, and without mismatch every ratio stays within 0.1% of its design value at all five corners.
+
+The p half runs from the west end to the centre in the order Rq R2 R3 R1 R3 R1 R2 R3 R2 R1 Rq R3 R2 R1 Rq R2 Rq R3 R2 R3 R1, which puts the centroid of every resistor on the middle unit of the half, and the n half mirrors it about the row centre. A dummy unit shorted to vss closes each end. The units of a resistor are joined on metal 2 tracks above and below the row, one track for each resistor in each channel, and the ports leave on metal 2 at the west end for the p half and at the east end for the n half (vss on metal 1 over the west ring). The block measures 2,623 µm² and passes DRC and LVS in `signoff run signoff/resistors.toml`.
+
+Its row `ratio_match` holds the worst error of Rq/R2, R3/R2 and R1/R3 in either half over ten mismatch samples to 0.55%, and reads 1.47%. The row is in `signoff/pending`, and `doc/failures.rst` gives the cause.
+
+![resistors layout](doc/resistors_layout.png)
 
 ## Verification
 
@@ -70,6 +80,7 @@ The benches are plain ngspice decks in `benches/`, except the trim search, which
 | model | command | `fc_error_pct`, the model's corner against the transistor filter's at the trim code, `step_min_pct` and `step_max_pct` over the 32 codes, and the model's noise beside .noise |
 | noise_split | command, not a sign-off row | the output noise of .noise by device group (each amp's pair, loads, sinks and the rest, each resistor pair, the switches, the source), whole and flicker, with `make noise-split CORNER=ss` at 85 C on the amp's schematic |
 | integrator | ac, double injection, `signoff/amp.toml` | `pm_deg` of one amp closing A2's integrator alone, with crossover and gain margin |
+| resistors | op, `signoff/resistors.toml` | `ratio_error_pct`, the worst error of rq/r2, r3/r2 and r1/r3 against their design values in either half, each resistor between its own ideal sources |
 | powerup_high | tran from every node at vdd, not a sign-off row | `settle_us` |
 | powerup_late | tran, `vcm` and `iref` 5 µs after the supply, not a sign-off row | `settle_us` from their arrival |
 | stepcheck | tran, not a sign-off row | overshoot and rise time of a 1 mV step at OTA1's output pins (`make stepcheck`) |
@@ -94,10 +105,10 @@ Two commands do everything on a fresh machine of this kind (the tools below must
 
 ```
 make test      # tests of the trim procedure (creates build/venv with numpy and pytest)
-make signoff   # builds the amp's layout, then signoff run on signoff/filter.toml and signoff/amp.toml
+make signoff   # builds the layouts, then signoff run on every configuration in signoff/
 ```
 
-The filter's rows run on the drawn amp, which `make layout` builds from its script into `build/layout/amp.gds`. `.ci/run` runs the tests, builds the layout, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on `signoff/filter.toml` and `signoff/amp.toml`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn amp and resistors, which `make layout` builds from their scripts into `build/layout/amp.gds` and `build/layout/resistors.gds`. `.ci/run` runs the tests, builds the layouts, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
@@ -105,8 +116,8 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 |---|---|
 | ngspice 45 | every bench |
 | sky130A PDK under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the combined models, and Magic's device generators |
-| Magic 8.3 | draws the amp from `layout/amp.tcl` |
-| KLayout, netgen | DRC and LVS of the amp, run by signoff; KLayout's Python draws the layout picture |
+| Magic 8.3 | draws the amp and the resistors from `layout/amp.tcl` and `layout/resistors.tcl` |
+| KLayout, netgen | DRC and LVS of the drawn blocks, run by signoff; KLayout's Python draws the layout pictures |
 | signoff | the sign-off of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. |
 | Python 3 with numpy, pytest | trim procedure and its tests, installed into `build/venv` from PyPI |
 | matplotlib | datasheet plots, installed into `build/venv` from PyPI by `make datasheet-plots` |
@@ -130,14 +141,16 @@ The filter's rows run on the drawn amp, which `make layout` builds from its scri
 | spice/amp.spice | two-stage OTA with its compensation, local bias and CMFB |
 | spice/capbank.spice | one 5-bit capacitor bank, typed out by spice/capbank.py |
 | spice/bias.spice | mirror tree from iref |
-| spice/network.spice | the four banks and eight resistors of the biquad |
+| spice/resistors.spice | the eight integrator resistors as units in series, with two end dummies, typed out by spice/resistors.py |
+| spice/network.spice | the resistors and the four banks of the biquad |
 | spice/filter.spice | the macro |
 | layout/amp.tcl | Magic script that draws the amp from the kit's device generators, with its sizes read from spice/amp.spice |
-| layout/amp_png.py | draws doc/amp_layout.png from the built GDS (`make layout-png`) |
+| layout/resistors.tcl | Magic script that draws the resistors as one interleaved row, with its unit lengths read from spice/resistors.spice |
+| layout/amp_png.py | draws doc/amp_layout.png and doc/resistors_layout.png from the built GDS (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
 | model/ | the model of errors and noise and its command bench, and the noise split by device group (`model/split.py`) |
 | datasheet/ | sweeps of the datasheet (`sweep.py`) and its plots (`plots.py`) |
 | tests/ | tests of the trim procedure, of the model and its bench's readers, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the filter and the amp, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the filter, the amp and the resistors, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout picture, and in doc/data/ the sweep results behind the datasheet |
