@@ -8,7 +8,7 @@ PLOTS ?= drift trim noise responses
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim stepcheck noise-split clean layout layout-png bias-png crossings crossings-schematic datasheet datasheet-plots
+.PHONY: all venv test signoff sim stepcheck noise-split clean layout layout-png crossings crossings-schematic datasheet datasheet-plots
 
 all: test signoff
 
@@ -27,6 +27,7 @@ signoff: venv layout
 	signoff run signoff/amp.toml
 	signoff run signoff/bias.toml
 	signoff run signoff/capbank.toml
+	signoff run signoff/resistors.toml
 
 sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -46,7 +47,7 @@ noise-split: venv
 # drawn blocks from their magic scripts, and pictures of them
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds
+layout: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds
 
 # magic exits 0 when the script fails, so the gds must be new
 build/layout/amp.gds: layout/amp.tcl spice/amp.spice
@@ -67,12 +68,14 @@ build/layout/capbank.gds: layout/capbank.tcl spice/capbank.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/capbank.tcl </dev/null >build/layout/magic_capbank.log 2>&1
 	test -f $@
 
-layout-png: build/layout/amp.gds build/layout/capbank.gds
-	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/amp.gds doc/amp_layout.png
-	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/capbank.gds doc/capbank_layout.png
+build/layout/resistors.gds: layout/resistors.tcl spice/resistors.spice
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/resistors.tcl </dev/null >build/layout/resistors.log 2>&1
+	test -f $@
 
-bias-png: build/layout/bias.gds
-	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/bias.gds doc/bias_layout.png
+layout-png: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds
+	for cell in amp bias capbank resistors; do $${PYTHON_EXE:-python3} layout/amp_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: venv layout
