@@ -538,31 +538,14 @@ proc column {net x points {end {}}} {
     foreach y $points {via2 $net $x $y}
 }
 
-# a riser moves right until its m4 and its via pads are clear of other nets
-proc clear {net x y0 y1 pads} {
-    if {[clash m4 $net [expr {$x - 40}] $y0 [expr {$x + 40}] $y1] ne {}} {return 0}
-    foreach y $pads {
-        if {[clash m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]] ne {}} {return 0}
-    }
-    return 1
-}
-proc free_x {net x y0 y1 pads} {
-    for {set step 0} {$step < 3000} {incr step 20} {
-        if {[clear $net [expr {$x + $step}] $y0 $y1 $pads]} {return [expr {$x + $step}]}
-    }
-    error "no free x near $x"
-}
-
 foreach bit {4 3 2 1 0} {
     lassign [fixed xswn$bit] nx0 ny0 nx1 ny1
     lassign [fixed xswp$bit] px0 py0 px1 py1
     set edge [expr {max($nx1, $px1)}]
 
     # bit node and sum risers on m4 from the buses, right of both switches
-    set pads [list $dev(xswn$bit,odd) $dev(xswp$bit,odd) $bus(bit$bit)]
-    set xb [free_x bit$bit [expr {$edge + 200}] $dev(xswp$bit,odd) $bus(bit$bit) $pads]
-    set pads [list $dev(xswn$bit,even) $dev(xswp$bit,even) $bus(sum)]
-    set xs [free_x sum [expr {$xb + 500}] $dev(xswp$bit,even) $bus(sum) $pads]
+    set xb [expr {$edge + 200}]
+    set xs [expr {$xb + 500}]
     foreach inst [list xswn$bit xswp$bit] {
         lassign [fixed $inst] a b c d
         shape m2 bit$bit $c [expr {$dev($inst,odd) - 42}] [expr {$xb + 37}] [expr {$dev($inst,odd) + 42}]
