@@ -302,8 +302,7 @@ proc via3 {net x y} {
 }
 
 # horizontal m2 tracks and vertical m3 columns, 0.4 um wide. A track takes a via from every
-# column of its own net drawn before it, and reaches the place that column was moved to.
-# Its ends may name either place, because a caller often passes the x a column returned.
+# column of its own net drawn before it that it reaches.
 set columns {}
 set tracks {}
 proc track {net y x0 x1} {
@@ -311,9 +310,9 @@ proc track {net y x0 x1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
     set vias {}
     foreach item $columns {
-        lassign $item other wanted x a b
+        lassign $item other x a b
         if {$other ne $net || $y < $a || $y > $b} continue
-        if {($wanted < $x0 - 3 || $wanted > $x1 + 3) && ($x < $x0 - 3 || $x > $x1 + 3)} continue
+        if {$x < $x0 - 3 || $x > $x1 + 3} continue
         set x0 [expr {min($x0, $x)}]
         set x1 [expr {max($x1, $x)}]
         lappend vias $x
@@ -327,9 +326,7 @@ proc reach {net y args} {
     track $net $y [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
 }
 
-# a column drops a via on every m2 shape of its own net that it fully crosses. When the
-# wanted place is taken on m3, it moves to the nearest free place that crosses the same shapes,
-# so that a resize does not need new fractions.
+# a column drops a via on every m2 shape of its own net that it fully crosses
 proc hits {net x y0 y1} {
     global drawn
     set result {}
@@ -347,22 +344,9 @@ proc hits {net x y0 y1} {
 proc column {net x y0 y1} {
     global columns
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    set wanted $x
-    set need [hits $net $x $y0 $y1]
-    set found {}
-    for {set step 0} {$step <= 600 && $found eq {}} {incr step 10} {
-        foreach x [list [expr {$wanted - $step}] [expr {$wanted + $step}]] {
-            if {[hits $net $x $y0 $y1] ne $need} continue
-            if {[clash m3 $net [expr {$x - 40}] [expr {$y0 - 40}] [expr {$x + 40}] [expr {$y1 + 40}] 1] eq {}} {
-                set found $x
-                break
-            }
-        }
-    }
-    if {$found ne {}} {set x $found} else {set x $wanted}
     shape m3 $net [expr {$x - 40}] [expr {$y0 - 40}] [expr {$x + 40}] [expr {$y1 + 40}] 1
-    lappend columns [list $net $wanted $x $y0 $y1]
-    foreach y $need {drop $net $x $y}
+    lappend columns [list $net $x $y0 $y1]
+    foreach y [hits $net $x $y0 $y1] {drop $net $x $y}
     return $x
 }
 
@@ -783,14 +767,15 @@ track steer [y input 7] [xat xm41 0.86] [xat xm42 0.86]
 
 # nets that cross the input row jog to a gap between its devices
 proc gap {left right} {expr {([lindex [fixed $left] 2] + [lindex [fixed $right] 0]) / 2}}
-# vbp and vbc run out past the inner gaps, so they jog on a higher track
-foreach {net source start left right k jog} {
-    vbp xmbp 1 xm51 xm61b 5 6   cmmir xm14 {} xm61b xm1a 8 3   steer xm9 3 xm1a xm2a 7 3
-    steerref xm10 {} xm2b xm1b 10 3   cmint xm15 4 xm1b xm62b 9 3   vbc xmbc 2 xm62b xm52 6 6
+# vbp and vbc run out past the inner gaps, so they jog on a higher track. steer and steerref
+# pass 1.1 um off the middle of their gaps, clear of the node-a columns above the pair
+foreach {net source start left right k jog shift} {
+    vbp xmbp 1 xm51 xm61b 5 6 0   cmmir xm14 {} xm61b xm1a 8 3 0   steer xm9 3 xm1a xm2a 7 3 220
+    steerref xm10 {} xm2b xm1b 10 3 -220   cmint xm15 4 xm1b xm62b 9 3 0   vbc xmbc 2 xm62b xm52 6 6 0
 } {
     set low [expr {$start eq {} ? [bottom $source] : [y bottom $start]}]
     set x [column $net [xat $source 0.5] $low [y bias $jog]]
-    set through [gap $left $right]
+    set through [expr {[gap $left $right] + $shift}]
     track $net [y bias $jog] $x $through
     column $net $through [y bias $jog] [y input $k]
 }
@@ -908,7 +893,7 @@ proc joints {net x0 y0 x1 y1} {
     return $count
 }
 foreach item $columns {
-    lassign $item net wanted x y0 y1
+    lassign $item net x y0 y1
     if {[joints $net [expr {$x - 90}] $y0 [expr {$x + 90}] $y1] < 2} {error "column $net at $x from $y0 to $y1 joins less than two"}
 }
 foreach item $tracks {
