@@ -42,7 +42,7 @@ Every figure below is from one `signoff run signoff/filter.toml --release` (and 
 
 The loop-gain crossovers lie at 48 to 77 MHz and the differential gain margins at 8.3 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (95.0 to 99.7 µVrms), with 0.25% to spare at ss. The noise came down from 138.8 µVrms with the network impedance halved and quieter amp loads and input pair, which cost about 4 degrees of differential margin, 2 dB of gain margin and 2.6 µs of start-up against the previous design (datasheet, Output noise density). `signoff/pending`, which CI prints, is empty.
 
-The release runs of this revision, made once outside CI, ended as follows (14.8 minutes for the filter on 8 cores):
+`.ci/run` on a clean clone of this revision, with an empty HOME, passed in 18 minutes on 8 cores: 186 tests passed, and both configurations ended `SIGNOFF PASS`. The release runs of this revision, made once outside CI, ended as follows (14.8 minutes for the filter on 8 cores):
 
 | Command | Last line |
 |---|---|
