@@ -532,11 +532,67 @@ The zero lies in the right half plane at every corner of the filter sign-off (24
 Layout
 ------
 
-Only the amp is drawn. It measures 44,355 um2 (signoff's ``amp.area_um2``, the bounding box of the GDS that ``make layout`` builds) and passes KLayout's and Magic's DRC and netgen's LVS, all in the amp sign-off. The bias tree and the capacitor banks are not drawn.
+Every leaf of the filter is drawn by its own Magic script from the kit's device generators and signed off alone, with KLayout's and Magic's DRC, netgen's LVS and one row on the block. The levels above the leaves (``network``, ``filter``) are not drawn yet, so the wiring between the leaves is not in any figure. Areas are signoff's ``CELL.area_um2``, the bounding box of the GDS that ``make layout`` builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Instances
+     - Area (um2)
+     - Arrangement
+     - Own row
+   * - amp
+     - 2
+     - 44,355
+     - input pair ABBA, loads and sinks mirrored about the centre line, two Cc plates on each side over the cascodes
+     - phase margin in an integrator, at least 55 deg
+   * - capbank
+     - 4
+     - 21,612
+     - 31 units and one inner dummy in an 8 by 4 array inside a ring of dummies, each bit point-symmetric about the centre, fixed plates below, switches in one deep n-well, inverters at the edge
+     - capacitance at code 31 over code 0, at least 1.654
+   * - resistors
+     - 1
+     - 2,623
+     - 42 units of w = 1.41 um and two end dummies in one row, the p half interleaved so that every resistor's centroid falls on the middle of the half, the n half mirrored
+     - Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55% (not met)
+   * - bias
+     - 1
+     - 1,257
+     - NMOS and PMOS mirrors each in one common-centroid row of split halves with end dummies
+     - each output against twice iref, within 5%
+
+Each resistor is a chain of units of about 1.5 kOhm (R1 five of l = 5.31 um, Rq four of 5.33 um, R2 and R3 six of 4.95 um), and each value counts the contact heads of all its units. At tt the extracted block reads 7504.1, 6021.7, 8507.5 and 8507.5 Ohm against 7510, 6020, 8510 and 8510 Ohm.
+
+The bank's array, top row first (D dummy, d the inner dummy, digits the bit):
+
+::
+
+    D D D D D D D D D D
+    D 3 4 2 4 4 3 4 3 D
+    D 4 3 4 d 1 4 2 4 D
+    D 4 2 4 1 0 4 3 4 D
+    D 3 4 3 4 4 2 4 3 D
+    D D D D D D D D D D
+
+The switch well's junction is left to Magic's extraction, which gives about 104 fF from sum to vdd in each bank, about a third of the kit's diode for this well (design review L2).
 
 .. image:: amp_layout.png
    :alt: layout of the amp
    :width: 480px
+
+.. image:: capbank_layout.png
+   :alt: layout of the capacitor bank
+   :width: 480px
+
+.. image:: resistors_layout.png
+   :alt: layout of the integrator resistors
+   :width: 480px
+
+.. image:: bias_layout.png
+   :alt: layout of the bias tree
+   :width: 320px
 
 Reproduction
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, M1 and M2 from building the model and the datasheet, and V1 to V5 and N1 from the review of the quieter filter. Status is the state of the design as last signed off (``signoff run signoff/filter.toml --release``, amp extracted from its layout, bias and banks as schematics, five corners), unless it names another run.
+The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, M1 and M2 from building the model and the datasheet, V1 to V5 and N1 from the review of the quieter filter, and L1 to L5 from drawing the bank, the resistors and the bias tree. Status is the state of the design as last signed off (``signoff run signoff/filter.toml --release``, amp extracted from its layout, bias and banks as schematics, five corners), unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +133,33 @@ The plan of the filter was read against the specification before any circuit was
      - Network impedance halved (resistors at half value, banks of twice the capacitance with switches twice as wide), fixed loads 150/3, steered loads 34.5/0.75, input pair 600/0.5, node-A sinks at L = 2, Cc 2.3 pF as two plates per side. The amp was redrawn (44,355 um2).
      - rows noise and noise_stretch, ``make noise-split`` at every corner
      - Met: at tt the loads now give 30.4 (fixed) and 31.6 uVrms (steered) against 44.1 for the pair, and the resistors 58.5 uVrms (``make noise-split CORNER=tt``, schematic). The noise row keeps 33% of margin.
+   * - L1
+     - The extracted bank carries about 118 fF more across it than its schematic at code 12 (wiring between the plates and the bit tracks), which lowers every corner by about 0.6% and would move the code that the trim chooses at tt off 12.
+     - moderate
+     - The eight fixed plates went from 21.5 to 21.33 um, so the extracted bank at code 12 holds 9.469 pF against the schematic's 9.466 pF. Top-plate contacts are narrow strips, because full-plate contacts made Magic count the metal 4 over each bottom plate as 350 fF between sum and out.
+     - row code_typical and the two other code rows, trim bench at the passive crossings
+     - Met with every leaf extracted: codes 12, 0 and 31. The trim ends 1.83% inside the window at ss_lowrc and 1.98 V (2.0224 MHz) and 1.75% inside at ff_highrc and 1.62 V (1.9739 MHz), against 0.82% and 0.81% before the leaves were drawn (trim bench, ``signoff sim``).
+   * - L2
+     - The switch well junction (p-well on sum over the deep n-well at vdd) cannot be the kit's diode: with its area in um2 the series resistance falls to 3.75 pOhm (2.7e11 S on sum), with the area in m2 the capacitance falls to 2e-20 F, and Magic does not extract the diode, so LVS could not match it. A plain capacitor fails LVS as an ideal element.
+     - moderate
+     - The junction is left to the extraction, which puts about 104 fF between sum and vdd in each bank. ``benches/capbank.sp`` measures the capacitance from vdd to sum and stops with an error below 94 fF, which the schematic alone (57 fF) does not reach. Magic counts 0.12 fF/um2 with no sidewall, against about 0.28 fF/um2 and 0.3 fF/um of the kit's diode, so the extraction reads this junction about three times low (about 300 fF expected). The missing 200 fF or so would sit on the virtual ground beside 9.5 pF of bank. Its effect on the rows was not simulated.
+     - ``capbank`` bench in ``signoff/capbank.toml``
+     - Checked: 166 fF from vdd to sum at tt. The factor of three is a known error of the extraction, not mended.
+   * - L3
+     - Over ten fixed-seed mismatch samples the resistor ratios Rq/R2, R3/R2 and R1/R3 of either half err by up to 1.47%, against 0.55% that the trim range leaves at the passive crossings. The kit gives each res_high_po head a spread of 6.3%/sqrt(w), which at w = 1.41 um is more than a 5 um body's. One device for each resistor read 0.48 to 1.21% on the same samples.
+     - moderate
+     - None yet. Units of w = 2.85 um would lower the spread to about 0.4 times at four times the area and substrate capacitance. The row stands in ``signoff/pending`` with its figure.
+     - row ratio_match in ``signoff/resistors.toml``
+     - Not met: 0.64 to 1.47% over the ten samples, 0.058% without mismatch at tt.
+   * - L4
+     - Splitting each resistor into units of about 1.5 kOhm puts up to six pairs of contact heads into each, and the heads move only about 12.5% over the resistor corners with no temperature coefficient, so the resistors' corner spread shrinks by about 0.3% and both trim ends move towards 2.0 MHz.
+     - minor
+     - None needed: the values at tt are within 0.1% of design, and the change helps the trim range.
+     - rows trimmed_corner and passband_gain
+     - Met, as in L1.
+   * - L5
+     - Once the filter simulates the extracted bank, a planted slip in the bank's netlist alone no longer reaches any filter row, so the circuit fault that the model's step row caught would go unseen there.
+     - minor
+     - The msb fault now halves bit 4 in the bank's netlist and in its drawing alike, and its build remakes the layout, so the filter simulates the faulty drawn bank and trim_monotonic fails. The gate-drive fault, which the drawing does not follow, is caught by the bank's own LVS in ``signoff/capbank.toml``.
+     - ``[[fault]]`` entries of ``signoff/filter.toml`` and ``signoff/capbank.toml``
+     - Caught in CI.

@@ -190,3 +190,18 @@ Resistor ratios under mismatch
 The ``ratio_match`` row of ``signoff/resistors.toml`` is not met. Its ten fixed-seed samples at tt read 0.64 to 1.47% of worst ratio error against 0.55% (extracted row, ``signoff run signoff/resistors.toml``), with the largest error on r1/r3. Without mismatch every ratio lies within 0.1% of its design value at all five corners.
 
 The kit gives each res_high_po contact head a spread of 6.3%/sqrt(w) and the body 2.06%/sqrt(w l), so at w = 1.41 a head of about 220 Ohm spreads by 12 Ohm, more than the 9 Ohm of a 5 um body. The interleaved row has 21 units in each half, and every unit brings its own heads, so the six ratio errors spread by 0.41 to 0.71% (one sigma over the ten samples). The same bench and seeds on the previous network, one device for each resistor, spread by 0.46 to 0.68% and read 0.48 to 1.21% of worst ratio error (``signoff sim`` on a copy of the block with those devices, schematic). Neither arrangement meets the row, so the limit is out of reach at this width. Wider units of the same values lower the spread of a unit to about 0.4 times at w = 2.85 and 0.2 times at w = 5.73, at four and sixteen times the resistor area and substrate capacitance.
+
+Bank capacitance after drawing
+------------------------------
+
+The first extraction of the drawn bank carried about 118 fF more between sum and out than its schematic at code 12, which lowered every corner by about 0.6% and would have moved the code that the trim chooses at tt. Top-plate contacts over the whole plate had first made Magic count the metal 4 over each bottom plate as 350 fF more between sum and out; they are now narrow strips. The fixed plates then went from 21.5 to 21.33 um, which brings the extracted bank at code 12 to 9.469 pF against the schematic's 9.466 pF (``capbank`` bench and working decks of the extracted bank).
+
+Planted faults after drawing
+----------------------------
+
+With the bank drawn, the filter simulates its extraction, so the two planted bank faults, which patched only spice/capbank.py, no longer changed any filter figure. The msb fault now halves bit 4 in the netlist and in the drawn array alike and remakes the layout, and the filter's trim_monotonic row catches it. The gate-drive fault, whose wiring the bank's script does not take from the netlist, is caught by the bank's own LVS.
+
+Free-place searches in the layout scripts
+-----------------------------------------
+
+The amp's script moved an m3 column to the nearest free place when the wanted one was taken, and the bank's script moved each switch riser right until it was clear. Both searches were replaced by the places they found, which a print of every move showed to be two amp columns (steer and steerref in the input row's gaps, 1.1 um off the middle) and no bank riser. The drawn amp and bank pass DRC and LVS with the places written out.

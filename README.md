@@ -49,19 +49,20 @@ The loop-gain crossovers lie at 48 to 77 MHz and the differential gain margins a
 | `signoff run signoff/filter.toml --release` | `SIGNOFF PASS filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
 | `signoff run signoff/amp.toml --release` | `SIGNOFF PASS amp: 6 passed; not applicable: lef, rebuilt, goals` |
 
-The drawn amp measures 44,355 µm² (signoff's `amp.area_um2`, bounding box of `build/layout/amp.gds`) and passes KLayout's and Magic's DRC and netgen's LVS in `signoff run signoff/amp.toml --release`. Its extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The wider input pair and the longer loads of the quieter design nearly doubled it from 23,453 µm².
+## Layout
+
+Every leaf is drawn by a short Magic script from the kit's device generators and signed off alone in a configuration of kind analog, with KLayout's and Magic's DRC, netgen's LVS and one row on the block. `make layout` builds the four GDS files, and every row of `signoff/filter.toml` simulates their extractions (capacitance only). The levels above the leaves (`network`, `filter`) are not drawn yet.
+
+| Leaf | Script | Configuration | Area | Its own row |
+|---|---|---|---|---|
+| amp | layout/amp.tcl | signoff/amp.toml | 44,355 µm² | phase margin closing an integrator, at least 55 deg (locked) |
+| capbank | layout/capbank.tcl | signoff/capbank.toml | 21,612 µm² | capacitance at code 31 over code 0, at least 1.654 |
+| resistors | layout/resistors.tcl | signoff/resistors.toml | 2,623 µm² | worst of Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55% (pending) |
+| bias | layout/bias.tcl | signoff/bias.toml | 1,257 µm² | each output current against twice iref, within 5% |
+
+The amp's extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The bank's extraction puts about 104 fF from `sum` to `vdd`, the switch well's junction, which Magic reads about three times lower than the kit's diode model gives. The bank's fixed plates are 21.33 µm so that its extraction holds the schematic's capacitance at code 12. The resistors' ratio row is not met: the kit's mismatch of the contact heads at w = 1.41 µm gives up to 1.47% against 0.55% (`doc/design_review.rst`, L3).
 
 ![amp layout](doc/amp_layout.png)
-
-## Resistors
-
-The eight integrator resistors are one block, `resistors` in `spice/resistors.spice`, drawn as a single row of res_high_po units of w = 1.41 µm, each in its own guard ring. R1 is five units of l = 5.31 µm, Rq four of 5.33 µm, and R2 and R3 six each of 4.95 µm, so every unit is about 1.5 kΩ and each value counts the contact heads of all its units. At tt the extracted block reads 7504.1, 6021.7, 8507.5 and 8507.5 Ω against 7510, 6020, 8510 and 8510 Ω, and without mismatch every ratio stays within 0.1% of its design value at all five corners.
-
-The p half runs from the west end to the centre in the order Rq R2 R3 R1 R3 R1 R2 R3 R2 R1 Rq R3 R2 R1 Rq R2 Rq R3 R2 R3 R1, which puts the centroid of every resistor on the middle unit of the half, and the n half mirrors it about the row centre. A dummy unit shorted to vss closes each end. The units of a resistor are joined on metal 2 tracks above and below the row, one track for each resistor in each channel, and the ports leave on metal 2 at the west end for the p half and at the east end for the n half (vss on metal 1 over the west ring). The block measures 2,623 µm² and passes DRC and LVS in `signoff run signoff/resistors.toml`.
-
-Its row `ratio_match` holds the worst error of Rq/R2, R3/R2 and R1/R3 in either half over ten mismatch samples to 0.55%, and reads 1.47%. The row is in `signoff/pending`, and `doc/failures.rst` gives the cause.
-
-![resistors layout](doc/resistors_layout.png)
 
 ## Verification
 
@@ -108,7 +109,7 @@ make test      # tests of the trim procedure (creates build/venv with numpy and 
 make signoff   # builds the layouts, then signoff run on every configuration in signoff/
 ```
 
-The filter's rows run on the drawn amp and resistors, which `make layout` builds from their scripts into `build/layout/amp.gds` and `build/layout/resistors.gds`. `.ci/run` runs the tests, builds the layouts, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (amp extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn leaves, which `make layout` builds from their scripts into `build/layout/`. `.ci/run` runs the tests, builds the layouts, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (leaves extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 15 minutes on 7 cores). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 5 minutes on 3 cores), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
@@ -139,18 +140,17 @@ The filter's rows run on the drawn amp and resistors, which `make layout` builds
 | Path | Contents |
 |---|---|
 | spice/amp.spice | two-stage OTA with its compensation, local bias and CMFB |
-| spice/capbank.spice | one 5-bit capacitor bank, typed out by spice/capbank.py |
-| spice/bias.spice | mirror tree from iref |
+| spice/capbank.spice | one 5-bit capacitor bank with its dummy units, typed out by spice/capbank.py |
+| spice/bias.spice | mirror tree from iref, with its end dummies |
 | spice/resistors.spice | the eight integrator resistors as units in series, with two end dummies, typed out by spice/resistors.py |
 | spice/network.spice | the resistors and the four banks of the biquad |
 | spice/filter.spice | the macro |
-| layout/amp.tcl | Magic script that draws the amp from the kit's device generators, with its sizes read from spice/amp.spice |
-| layout/resistors.tcl | Magic script that draws the resistors as one interleaved row, with its unit lengths read from spice/resistors.spice |
-| layout/amp_png.py | draws doc/amp_layout.png and doc/resistors_layout.png from the built GDS (`make layout-png`) |
+| layout/amp.tcl, capbank.tcl, resistors.tcl, bias.tcl | Magic scripts that draw each leaf from the kit's device generators, with the sizes read from its schematic |
+| layout/amp_png.py | draws the layout pictures in doc/ from the built GDS files (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
 | model/ | the model of errors and noise and its command bench, and the noise split by device group (`model/split.py`) |
 | datasheet/ | sweeps of the datasheet (`sweep.py`) and its plots (`plots.py`) |
 | tests/ | tests of the trim procedure, of the model and its bench's readers, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the filter, the amp and the resistors, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout picture, and in doc/data/ the sweep results behind the datasheet |
+| signoff/ | the sign-off configurations of the filter and of each drawn leaf, the locked limits and the pending list |
+| doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout pictures, and in doc/data/ the sweep results behind the datasheet |
