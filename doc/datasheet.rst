@@ -91,17 +91,18 @@ Results
 
 Each figure below names its source and the run that made it. The sources are:
 
-- Extracted amp. The amp is extracted from its layout (capacitance only), and the bias tree and the capacitor banks are schematics with junction areas and estimated wire loads. signoff labels such rows "met on the schematic", because not every block is drawn.
+- Extracted leaves. The amp, the capacitor banks, the resistors and the bias tree are each extracted from their layouts (capacitance only). The levels above them are schematics, with no estimate yet of the wiring between the leaves.
+- Extracted amp. The amp alone, extracted, in its own sign-off.
 - Model. The Python model of errors and noise, fed from block simulations.
 
 The runs are:
 
-- Filter sign-off. ``signoff run signoff/filter.toml --release`` on this revision, at the five corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). The worst corner is given. The crossovers and gain margins are printed by its ``loop`` testbench and are not rows.
-- Amp sign-off. ``signoff run signoff/amp.toml --release`` on the same revision, with the amp alone at tt, ss and ff.
-- Drift sweep. ``make datasheet``, which runs ``datasheet/sweep.py drift`` (Drift of the trimmed corner).
+- Filter sign-off. ``signoff run signoff/filter.toml`` in ``.ci/run`` on a clean clone of this revision, at the five corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). The worst corner is given. The crossovers and gain margins are printed by its ``loop`` testbench and are not rows.
+- Amp sign-off. ``signoff run signoff/amp.toml`` in the same run, with the amp alone at tt, ss and ff.
+- Drift sweep. ``make datasheet``, which runs ``datasheet/sweep.py drift`` (Drift of the trimmed corner). It ran on the previous revision, with only the amp drawn, and was not repeated with every leaf drawn.
 - Model sweep. ``make datasheet SWEEPS=model``, which runs the ``model`` testbench at the five corners and four crossings (Untrimmed spread, Trim step against code, Output noise density).
 
-Both sweeps ran on the design files of this revision. The verdicts of both sign-offs are given in the README.
+The verdicts of every sign-off are given in the README.
 
 
 .. list-table::
@@ -117,24 +118,24 @@ Both sweeps ran on the design files of this revision. The verdicts of both sign-
      - Run
    * - Corner at the design code 12, typical
      - 1.94 to 2.06 MHz
-     - 2.0056 MHz
+     - 2.0026 MHz
      - tt
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Corner after trim at 27 C
      - 1.94 to 2.06 MHz
-     - 1.9558 to 2.0371 MHz
+     - 1.9739 to 2.0159 MHz
      - ff_highrc, ss_lowrc
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Trim code at 27 C
      - 12 typical, 0 high and 31 low passives
      - 12, 0, 31
      -
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Corner after trim, -40 to 85 C and 1.62 to 1.98 V
      - none
@@ -145,49 +146,49 @@ Both sweeps ran on the design files of this revision. The verdicts of both sign-
      - drift sweep
    * - OTA1 in-loop phase margin
      - at least 55 deg
-     - 69.5 deg
+     - 69.4 deg
      - ss_lowrc
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - OTA2 in-loop phase margin
      - at least 55 deg
-     - 63.8 deg
+     - 63.7 deg
      - ss_lowrc
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - OTA1 common-mode loop phase margin
      - at least 45 deg
      - 61.7 deg
      - ss_lowrc
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - OTA2 common-mode loop phase margin
      - at least 45 deg
      - 60.1 deg
      - ss_lowrc
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Loop-gain crossover in the filter
      - none
-     - 48 to 77 MHz
+     - 47 to 76 MHz
      -
      - recorded
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Differential gain margin in the filter
      - none
-     - 8.3 to 10.7 dB
+     - 8.4 to 10.7 dB
      -
      - recorded
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Amp phase margin in an integrator, amp alone
      - at least 55 deg
-     - 65.7 deg
+     - 65.8 deg
      - ff
      - met
      - extracted amp
@@ -197,80 +198,80 @@ Both sweeps ran on the design files of this revision. The verdicts of both sign-
      - 0.08 mV
      - ss
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Output common-mode error, 10 mismatch samples
      - at most 20 mV
-     - 2.1 mV
+     - 2.6 mV
      - tt
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Passband gain at 100 kHz, from the source
      - 0 ± 0.3 dB
-     - -0.221 dB
+     - -0.203 dB
      - ss_lowrc
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - HD3, 1 Vppd at 500 kHz
      - at most -60 dBc (stretch -70)
-     - -85.4 dBc
+     - -92.6 dBc
      - ff_highrc
      - met, stretch met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Output noise, 10 kHz to 2 MHz at 85 C, estimated from .noise
      - at most 150 uVrms (stretch 100)
-     - 99.7 uVrms
+     - 99.9 uVrms
      - ss
      - met, stretch met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Supply current, idle
      - at most 3 mA at tt
      - 2.51 mA
      - tt
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Start-up, output common mode within 20 mV of ``vcm``
      - at most 10 us
      - 4.72 us
      - ff_highrc
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Input-pair headroom at 1.62 V, ss, -40 C
      - at least 50 mV
      - 140 mV
      - ss
      - met
-     - extracted amp
+     - extracted leaves
      - filter sign-off
    * - Model corner against the transistors, at the trim code
      - at most 2%
-     - 0.0145%
-     - ff
+     - 0.094%
+     - ss
      - met
-     - model against extracted amp
+     - model against extracted leaves
      - filter sign-off
    * - Smallest fall of the model's corner from one code to the next
      - at least 0.5%
-     - 1.264%
-     - ff
+     - 1.201%
+     - ss_lowrc
      - met
      - model
      - filter sign-off
    * - Largest fall of the model's corner from one code to the next
      - at most 3%
-     - 2.192%
+     - 2.522%
      - ss_lowrc
      - met
      - model
      - filter sign-off
 
-The noise stretch goal of 100 uVrms is met at every corner (95.0 to 99.7 uVrms), with 0.25% to spare at ss. ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise on the transistor netlist.
+The noise stretch goal of 100 uVrms is met at every corner (94.9 to 99.9 uVrms), with 0.1% to spare at ss. ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise on the transistor netlist.
 
 Drift of the trimmed corner
 ---------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, M1 and M2 from building the model and the datasheet, V1 to V5 and N1 from the review of the quieter filter, and L1 to L5 from drawing the bank, the resistors and the bias tree. Status is the state of the design as last signed off (``signoff run signoff/filter.toml --release``, amp extracted from its layout, bias and banks as schematics, five corners), unless it names another run.
+The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, M1 and M2 from building the model and the datasheet, V1 to V5 and N1 from the review of the quieter filter, and L1 to L5 from drawing the bank, the resistors and the bias tree. Status gives the figures of the last release run (``signoff run signoff/filter.toml --release``, amp extracted from its layout, bias, banks and resistors as schematics, five corners), unless it names another run. Drawing the other leaves (L1 to L5, ``.ci/run`` with every leaf extracted) moved the margins by 0.1 degrees or less, the trimmed corner as L1 gives, the passband gain to -0.203 dB, HD3 to -92.6 dBc, the noise to 99.9 uVrms at ss and the mismatch CM error to 2.6 mV.
 
 .. list-table::
    :header-rows: 1

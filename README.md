@@ -16,38 +16,44 @@ The macro has no logic. The trim code is static on pins and the trim search runs
 
 ## Results
 
-Every figure below is from one `signoff run signoff/filter.toml --release` (and `signoff run signoff/amp.toml --release` for the integrator row) on this revision. The amp is extracted from its layout (capacitance only), and the bias tree and capacitor banks are schematics with junction areas and estimated wire loads. signoff labels such rows "met on the schematic", because not every block is drawn. The model rows compare the Python model, fed from block runs of the same netlists, with the transistor filter. Each figure is the worst of five corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), and the passive crossings ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). Each corner runs at the code that the 27 C trim chooses for its passives (0 high, 12 typical, 31 low).
+Every figure below is from the `signoff run` of each configuration in `.ci/run` on a clean clone of this revision. Every leaf (amp, capacitor bank, resistors and bias tree) is extracted from its layout (capacitance only), and the levels above them, `network` and `filter`, are schematics with no estimate yet of the wiring between the leaves. The model rows compare the Python model, fed from block runs of the same netlists, with the transistor filter. Each figure is the worst of five corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), and the passive crossings ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). Each corner runs at the code that the 27 C trim chooses for its passives (0 high, 12 typical, 31 low).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0056 MHz | tt | extracted amp | met |
-| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9558 to 2.0371 MHz | ff_highrc, ss_lowrc | extracted amp | met |
-| OTA1 in-loop phase margin | at least 55 deg | 69.5 deg | ss_lowrc | extracted amp | met |
-| OTA2 in-loop phase margin | at least 55 deg | 63.8 deg | ss_lowrc | extracted amp | met |
-| OTA1 common-mode loop phase margin | at least 45 deg | 61.7 deg | ss_lowrc | extracted amp | met |
-| OTA2 common-mode loop phase margin | at least 45 deg | 60.1 deg | ss_lowrc | extracted amp | met |
-| Output common-mode error, 1 Vppd | at most 20 mV | 0.08 mV | ss | extracted amp | met |
-| Output common-mode error, 10 mismatch samples | at most 20 mV | 2.1 mV | tt | extracted amp | met |
-| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.221 dB | ss_lowrc | extracted amp | met |
-| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -85.4 dBc | ff_highrc | extracted amp | met, stretch met |
-| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 99.7 µVrms | ss | extracted amp | met, stretch met |
-| Supply current, idle | at most 3 mA at tt | 2.51 mA | tt | extracted amp | met |
-| Start-up, common mode within 20 mV | at most 10 µs | 4.72 µs | ff_highrc | extracted amp | met |
-| Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 140 mV | ss | extracted amp | met |
-| Trim code (project rows) | 12 at tt, 0 at high and 31 at low passives | 12, 0, 31 | | extracted amp | met |
-| Amp phase margin in an integrator, amp alone | at least 55 deg | 65.7 deg | ff | extracted amp | met |
-| Model corner against the transistors, at the trim code | at most 2% | 0.0145% | ff | model against extracted amp | met |
-| Smallest fall of the model's corner from one code to the next (project row) | at least 0.5% | 1.264% | ff | model | met |
-| Largest fall of the model's corner from one code to the next (project row) | at most 3% | 2.192% | ss_lowrc | model | met |
+| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0026 MHz | tt | extracted leaves | met |
+| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9739 to 2.0159 MHz | ff_highrc, ss_lowrc | extracted leaves | met |
+| OTA1 in-loop phase margin | at least 55 deg | 69.4 deg | ss_lowrc | extracted leaves | met |
+| OTA2 in-loop phase margin | at least 55 deg | 63.7 deg | ss_lowrc | extracted leaves | met |
+| OTA1 common-mode loop phase margin | at least 45 deg | 61.7 deg | ss_lowrc | extracted leaves | met |
+| OTA2 common-mode loop phase margin | at least 45 deg | 60.1 deg | ss_lowrc | extracted leaves | met |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.08 mV | ss | extracted leaves | met |
+| Output common-mode error, 10 mismatch samples | at most 20 mV | 2.6 mV | tt | extracted leaves | met |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.203 dB | ss_lowrc | extracted leaves | met |
+| HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -92.6 dBc | ff_highrc | extracted leaves | met, stretch met |
+| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 99.9 µVrms | ss | extracted leaves | met, stretch met |
+| Supply current, idle | at most 3 mA at tt | 2.51 mA | tt | extracted leaves | met |
+| Start-up, common mode within 20 mV | at most 10 µs | 4.72 µs | ff_highrc | extracted leaves | met |
+| Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 140 mV | ss | extracted leaves | met |
+| Trim code (project rows) | 12 at tt, 0 at high and 31 at low passives | 12, 0, 31 | | extracted leaves | met |
+| Amp phase margin in an integrator, amp alone | at least 55 deg | 65.8 deg | ff | extracted amp | met |
+| Model corner against the transistors, at the trim code | at most 2% | 0.094% | ss | model against extracted leaves | met |
+| Smallest fall of the model's corner from one code to the next (project row) | at least 0.5% | 1.201% | ss_lowrc | model | met |
+| Largest fall of the model's corner from one code to the next (project row) | at most 3% | 2.522% | ss_lowrc | model | met |
 
-The loop-gain crossovers lie at 48 to 77 MHz and the differential gain margins at 8.3 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (95.0 to 99.7 µVrms), with 0.25% to spare at ss. The noise came down from 138.8 µVrms with the network impedance halved and quieter amp loads and input pair, which cost about 4 degrees of differential margin, 2 dB of gain margin and 2.6 µs of start-up against the previous design (datasheet, Output noise density). `signoff/pending`, which CI prints, was empty at that release and now holds the resistors' ratio row.
+The loop-gain crossovers lie at 47 to 76 MHz and the differential gain margins at 8.4 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (94.9 to 99.9 µVrms), with 0.1% to spare at ss. The noise came down from 138.8 µVrms with the network impedance halved and quieter amp loads and input pair, which cost about 4 degrees of differential margin, 2 dB of gain margin and 2.6 µs of start-up against the previous design (datasheet, Output noise density). The model now reads the corner up to 0.094% off the transistors, against 0.015% with the bank and resistors as schematics, because it does not see the wiring of the drawn leaves.
 
-`.ci/run` on a clean clone of this revision, with an empty HOME, passed in 18 minutes on 8 cores: 186 tests passed, and both configurations ended `SIGNOFF PASS`. The release runs of this revision, made once outside CI, ended as follows (14.8 minutes for the filter on 8 cores):
+`.ci/run` on a clean clone of this revision, with an empty HOME, passed in 19 minutes on 8 cores. Its last lines:
 
-| Command | Last line |
+| Configuration | Last line |
 |---|---|
-| `signoff run signoff/filter.toml --release` | `SIGNOFF PASS filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
-| `signoff run signoff/amp.toml --release` | `SIGNOFF PASS amp: 6 passed; not applicable: lef, rebuilt, goals` |
+| tests | `190 passed` |
+| signoff/amp.toml | `SIGNOFF PASS amp: 6 passed; not applicable: lef, rebuilt, goals` |
+| signoff/bias.toml | `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults` |
+| signoff/capbank.toml | `SIGNOFF PASS capbank: 6 passed; not applicable: lef, rebuilt, goals` |
+| signoff/filter.toml | `SIGNOFF PASS filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
+| signoff/resistors.toml | `SIGNOFF OPEN resistors (not signed off): 4 passed; open: spec; not applicable: lef, rebuilt, goals, faults` |
+
+The resistors' ratio row is open: over ten mismatch samples the worst ratio error is 1.47% against 0.55% (design review L3). `signoff/pending`, which CI prints, holds that row alone. With it open, no release run was made of this revision. The last release runs, of the previous revision with only the amp drawn, ended `SIGNOFF PASS` for both the filter and the amp.
 
 ## Layout
 
@@ -60,7 +66,7 @@ Every leaf is drawn by a short Magic script from the kit's device generators and
 | resistors | layout/resistors.tcl | signoff/resistors.toml | 2,623 µm² | worst of Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55% (pending) |
 | bias | layout/bias.tcl | signoff/bias.toml | 1,257 µm² | each output current against twice iref, within 5% |
 
-The amp's extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The bank's extraction puts about 104 fF from `sum` to `vdd`, the switch well's junction, which Magic reads about three times lower than the kit's diode model gives. The bank's fixed plates are 21.33 µm so that its extraction holds the schematic's capacitance at code 12. The resistors' ratio row is not met: the kit's mismatch of the contact heads at w = 1.41 µm gives up to 1.47% against 0.55% (`doc/design_review.rst`, L3).
+The amp's extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The bank's extraction puts about 104 fF from `sum` to `vdd`, the switch well's junction, which Magic reads about three times lower than the kit's diode model gives. The bank's fixed plates are 21.33 µm so that its extraction holds the schematic's capacitance at code 12. The resistors' ratio row is not met: the kit's mismatch of the contact heads at w = 1.41 µm gives up to 1.47% against 0.55% (Design review, L3).
 
 ![amp layout](doc/amp_layout.png)
 
