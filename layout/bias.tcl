@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout common.tcl]
 set build [file join $root build layout]
 file mkdir [file join $build bias]
 cd [file join $build bias]
@@ -64,19 +65,6 @@ proc generate {inst model args} {
     if {![dict exists $shapes fixed]} {dict set dev($inst,shapes) fixed [bounds $shapes]}
 }
 
-proc bounds {shapes} {
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    dict for {layer rects} $shapes {
-        if {$layer eq "fixed"} continue
-        foreach r $rects {
-            lassign $r a b c d
-            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-        }
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
 # devices of the schematic, split as chosen above
 set schematic [read_schematic [file join $root spice bias.spice]]
 dict for {name params} $schematic {
@@ -103,18 +91,6 @@ proc fixed {inst} {
                  [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
 }
 
-proc width {inst} {
-    global dev
-    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
-    return [expr {$x1 - $x0}]
-}
-
-proc height {inst} {
-    global dev
-    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
-    return [expr {$y1 - $y0}]
-}
-
 proc place {inst x y} {
     global dev
     lassign [dict get $dev($inst,shapes) fixed] x0 y0
@@ -136,13 +112,6 @@ proc shapes {inst layer} {
                              [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
     }
     return [lsort -integer -index 0 $result]
-}
-
-proc extent {inst} {
-    global dev
-    lassign [bounds $dev($inst,shapes)] x0 y0 x1 y1
-    return [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
-                 [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
 }
 
 # a row symmetric about x = 0: centre devices, then pairs outward
@@ -179,11 +148,6 @@ box values 0 0 0 0
 array set spacing {m1 28 m2 28 m3 60}
 array set drawn {m1 {} m2 {} m3 {}}
 
-proc paint_box {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
 # strict: pieces of its own net must touch it or keep the spacing too
 proc clash {layer net x0 y0 x1 y1 {strict 0}} {
     global drawn spacing
@@ -216,17 +180,6 @@ proc via1 {net x y {dir v}} {
 }
 
 set anchors {}
-proc anchor {net x y} {lappend ::anchors [list $net $x $y]}
-
-# a via2 where a column meets m2, left out next to one of its own net that already joins them
-proc drop {net x y} {
-    foreach item $::anchors {
-        lassign $item other ax ay
-        if {$other eq $net && abs($ax - $x) < 90 && abs($ay - $y) < 90} return
-    }
-    paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    anchor $net $x $y
-}
 
 # horizontal m2 tracks and vertical m3 columns, 0.4 um wide. A track takes a via from every
 # column of its own net drawn before it.
@@ -249,24 +202,7 @@ proc track {net y x0 x1} {
     foreach x $vias {drop $net $x $y}
 }
 
-proc reach {net y args} {
-    track $net $y [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
-}
-
 # a column drops a via on every m2 shape of its own net that it fully crosses
-proc hits {net x y0 y1} {
-    global drawn
-    set result {}
-    foreach item $drawn(m2) {
-        lassign $item other a b c d
-        if {$other ne $net || $d - $b < 74} continue
-        if {$x - 37 < $a || $x + 37 > $c} continue
-        set y [expr {($b + $d) / 2}]
-        if {$y < $y0 || $y > $y1} continue
-        if {[lsearch $result $y] < 0} {lappend result $y}
-    }
-    return [lsort -integer $result]
-}
 
 proc column {net x y0 y1} {
     global columns
@@ -277,25 +213,7 @@ proc column {net x y0 y1} {
     return $x
 }
 
-# x across a device, 0 at its inner edge and 1 at its outer edge
-proc xat {inst fraction} {
-    lassign [fixed $inst] x0 y0 x1 y1
-    if {$x1 <= 0} {set fraction [expr {1 - $fraction}]}
-    return [expr {int(round($x0 + $fraction * ($x1 - $x0)))}]
-}
-
-proc centre {rect} {
-    lassign $rect x0 y0 x1 y1
-    return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
-}
-
 # mos terminals: gate strap on m2, one m2 band for each set of alternate strips
-proc strips {inst} {
-    set result [shapes $inst ndiffc]
-    if {$result eq {}} {set result [shapes $inst pdiffc]}
-    return $result
-}
-
 proc mos {inst gate even odd} {
     global dev
     lassign [fixed $inst] fx0 fy0 fx1 fy1
@@ -330,11 +248,6 @@ proc mos {inst gate even odd} {
 }
 
 # join a band to the guard ring on both sides, the ring sides are bare locali
-proc ring_via {net x y} {
-    paint_box mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-    via1 $net $x $y v
-}
-
 proc tie {inst role net} {
     global dev
     lassign [fixed $inst] x0 y0 x1 y1
@@ -342,39 +255,11 @@ proc tie {inst role net} {
     ring_via $net $x1 $dev($inst,$role)
 }
 
-proc union {insts} {
-    set box [extent [lindex $insts 0]]
-    foreach inst $insts {
-        lassign $box x0 y0 x1 y1
-        lassign [extent $inst] a b c d
-        set box [list [expr {min($x0, $a)}] [expr {min($y0, $b)}] [expr {max($x1, $c)}] [expr {max($y1, $d)}]]
-    }
-    return $box
-}
-
-proc span {insts} {
-    set x0 1e9
-    set x1 -1e9
-    foreach inst $insts {
-        lassign [fixed $inst] a b c
-        set x0 [expr {min($x0, $a)}]
-        set x1 [expr {max($x1, $c)}]
-    }
-    return [list $x0 $x1]
-}
-
 proc rail {net x0 x1 base} {
     shape m1 $net $x0 [expr {$base - $::rail}] $x1 [expr {$base + 23}]
     return [expr {$base - $::rail / 2}]
 }
 
-# track k of the channel above a row
-proc y {name k} {
-    global row
-    return [expr {$row($name,top) + 120 + 120 * $k}]
-}
-
-proc top {inst} {lindex [fixed $inst] 3}
 proc gate {inst} {set ::dev($inst,gate)}
 proc band {inst role} {set ::dev($inst,$role)}
 
@@ -445,11 +330,6 @@ foreach name {nmos pmos} net {vss vdd} {
 }
 
 # ports
-proc pin {name layer index x y} {
-    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    label $name c $layer
-    port make $index
-}
 pin iref metal2 1 [xat xm2a 0.3] [y nmos 0]
 pin ib1 metal2 2 [xat xm5a 0.7] [y pmos 1]
 pin ib2 metal2 3 [xat xm6a 0.7] [y pmos 2]
@@ -457,14 +337,6 @@ pin vdd metal1 4 [expr {$rail_x(vdd) + 100}] $rail_y(vdd)
 pin vss metal1 5 [expr {$rail_x(vss) + 100}] $rail_y(vss)
 
 # every column and track must join two things, or a resize has left a piece dangling
-proc joints {net x0 y0 x1 y1} {
-    set count 0
-    foreach item $::anchors {
-        lassign $item other x y
-        if {$other eq $net && $x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {incr count}
-    }
-    return $count
-}
 foreach item $columns {
     lassign $item net wanted x y0 y1
     if {[joints $net [expr {$x - 90}] $y0 [expr {$x + 90}] $y1] < 2} {error "column $net at $x from $y0 to $y1 joins less than two"}

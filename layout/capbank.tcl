@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout common.tcl]
 set build [file join $root build layout]
 file mkdir [file join $build capbank_cells]
 cd [file join $build capbank_cells]
@@ -59,19 +60,6 @@ proc cell_shapes {cell} {
     return $shapes
 }
 
-proc bounds {shapes} {
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    dict for {layer rects} $shapes {
-        if {$layer eq "fixed"} continue
-        foreach r $rects {
-            lassign $r a b c d
-            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-        }
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
 # one generated cell may stand for many placed instances
 proc generate {kind model args} {
     global type
@@ -125,19 +113,9 @@ proc size {kind} {
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
-proc centre {rect} {
-    lassign $rect x0 y0 x1 y1
-    return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
-}
-
 # drawn shapes by layer and net, checked for spacing to other nets
 array set spacing {m1 28 m2 28 m3 60 m4 60 m5 320}
 array set drawn {m1 {} m2 {} m3 {} m4 {} m5 {}}
-
-proc paint_box {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
 
 proc clash {layer net x0 y0 x1 y1} {
     global drawn spacing
@@ -194,12 +172,6 @@ proc stack {net x y} {
 }
 
 # mos terminals: gate straps on m2, one m2 band for each set of alternate strips
-proc strips {inst} {
-    set result [shapes $inst ndiffc]
-    if {$result eq {}} {set result [shapes $inst pdiffc]}
-    return $result
-}
-
 proc mos {inst gate even odd} {
     global dev
     lassign [fixed $inst] fx0 fy0 fx1 fy1
@@ -257,11 +229,6 @@ proc mos {inst gate even odd} {
 }
 
 # join a band to the guard ring on both sides, the ring sides are bare locali
-proc ring_via {net x y} {
-    paint_box mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-    via1 $net $x $y v
-}
-
 proc tie {inst role net} {
     global dev
     lassign [fixed $inst] x0 y0 x1 y1
@@ -596,11 +563,6 @@ foreach net $bus_nets {
 }
 
 # ports
-proc pin {name layer index x y} {
-    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    label $name c $layer
-    port make $index
-}
 pin sum metal3 1 [expr {[tcl::mathfunc::max {*}[dict get $reach_x sum]] + 60}] $bus(sum)
 pin out metal3 2 [expr {$array_right - 300}] [expr {$by0 - 300}]
 foreach bit {0 1 2 3 4} index {3 4 5 6 7} {

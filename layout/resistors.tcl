@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout common.tcl]
 set build [file join $root build layout]
 file mkdir [file join $build resistors_cells]
 cd [file join $build resistors_cells]
@@ -59,19 +60,6 @@ proc cell_shapes {cell} {
     return $shapes
 }
 
-proc bounds {shapes} {
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    dict for {layer rects} $shapes {
-        if {$layer eq "fixed"} continue
-        foreach r $rects {
-            lassign $r a b c d
-            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-        }
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
 # one generated cell for each unit length
 proc unit_cell {l} {
     global unit_cells
@@ -81,11 +69,6 @@ proc unit_cell {l} {
         set unit_cells($l) [list $cell [cell_shapes $cell]]
     }
     return $unit_cells($l)
-}
-
-proc paint_box {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
 }
 
 # drawn shapes by layer and net, checked for spacing to other nets
@@ -116,11 +99,6 @@ proc via1 {net x y} {
 
 proc mcon {x y} {
     paint_box mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-}
-
-proc centre {rect} {
-    lassign $rect x0 y0 x1 y1
-    return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
 }
 
 read_schematic [file join $root spice resistors.spice]
@@ -279,11 +257,6 @@ foreach item [list [lindex $placed 0] [lindex $placed end]] side {west east} {
 }
 
 # ports
-proc pin {name layer index x y} {
-    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    label $name c $layer
-    port make $index
-}
 set index 1
 foreach net $ports {
     if {![dict exists $ends $net]} {error "port $net has no metal"}

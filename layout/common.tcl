@@ -1,0 +1,136 @@
+proc bounds {shapes} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    dict for {layer rects} $shapes {
+        if {$layer eq "fixed"} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+        }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc width {inst} {
+    global dev
+    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
+    return [expr {$x1 - $x0}]
+}
+
+proc height {inst} {
+    global dev
+    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
+    return [expr {$y1 - $y0}]
+}
+
+proc extent {inst} {
+    global dev
+    lassign [bounds $dev($inst,shapes)] x0 y0 x1 y1
+    return [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
+                 [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc anchor {net x y} {lappend ::anchors [list $net $x $y]}
+
+# a via2 where a column meets m2, left out next to one of its own net that already joins them
+proc drop {net x y} {
+    foreach item $::anchors {
+        lassign $item other ax ay
+        if {$other eq $net && abs($ax - $x) < 90 && abs($ay - $y) < 90} return
+    }
+    paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    anchor $net $x $y
+}
+
+proc reach {net y args} {
+    track $net $y [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
+}
+
+proc hits {net x y0 y1} {
+    global drawn
+    set result {}
+    foreach item $drawn(m2) {
+        lassign $item other a b c d
+        if {$other ne $net || $d - $b < 74} continue
+        if {$x - 37 < $a || $x + 37 > $c} continue
+        set y [expr {($b + $d) / 2}]
+        if {$y < $y0 || $y > $y1} continue
+        if {[lsearch $result $y] < 0} {lappend result $y}
+    }
+    return [lsort -integer $result]
+}
+
+# x across a device, 0 at its inner edge and 1 at its outer edge
+proc xat {inst fraction} {
+    lassign [fixed $inst] x0 y0 x1 y1
+    if {$x1 <= 0} {set fraction [expr {1 - $fraction}]}
+    return [expr {int(round($x0 + $fraction * ($x1 - $x0)))}]
+}
+
+proc centre {rect} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+}
+
+# diffusion contact strips of a mos, left to right
+proc strips {inst} {
+    set result [shapes $inst ndiffc]
+    if {$result eq {}} {set result [shapes $inst pdiffc]}
+    return $result
+}
+
+# guard ring side up to metal 2
+proc ring_via {net x y} {
+    paint_box mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    via1 $net $x $y v
+}
+
+# track k of the channel above a row
+proc y {name k} {
+    global row
+    return [expr {$row($name,top) + 120 + 120 * $k}]
+}
+
+proc top {inst} {lindex [fixed $inst] 3}
+
+proc union {insts} {
+    set box [extent [lindex $insts 0]]
+    foreach inst $insts {
+        lassign $box x0 y0 x1 y1
+        lassign [extent $inst] a b c d
+        set box [list [expr {min($x0, $a)}] [expr {min($y0, $b)}] [expr {max($x1, $c)}] [expr {max($y1, $d)}]]
+    }
+    return $box
+}
+
+proc span {insts} {
+    set x0 1e9
+    set x1 -1e9
+    foreach inst $insts {
+        lassign [fixed $inst] a b c
+        set x0 [expr {min($x0, $a)}]
+        set x1 [expr {max($x1, $c)}]
+    }
+    return [list $x0 $x1]
+}
+
+proc pin {name layer index x y} {
+    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $name c $layer
+    port make $index
+}
+
+# anchors of a net inside a box
+proc joints {net x0 y0 x1 y1} {
+    set count 0
+    foreach item $::anchors {
+        lassign $item other x y
+        if {$other eq $net && $x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {incr count}
+    }
+    return $count
+}
