@@ -151,7 +151,7 @@ The filter's rows run on the drawn leaves, which `make layout` builds from their
 | spice/resistors.spice | the eight integrator resistors as units in series, with two end dummies, typed out by spice/resistors.py |
 | spice/network.spice | the resistors and the four banks of the biquad |
 | spice/filter.spice | the macro |
-| layout/amp.tcl, capbank.tcl, resistors.tcl, bias.tcl | Magic scripts that draw each leaf from the kit's device generators, with the sizes read from its schematic |
+| layout/amp.tcl, capbank.tcl, resistors.tcl, bias.tcl | Magic scripts that draw each leaf from the kit's device generators, with the sizes read from its schematic, and layout/common.tcl, the procedures they share |
 | layout/amp_png.py | draws the layout pictures in doc/ from the built GDS files (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
