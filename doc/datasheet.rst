@@ -337,49 +337,79 @@ The ``model`` testbench runs the transistor filter at codes 0, 12 and 31 with th
      - Code 0 (MHz)
      - Code 12 (MHz)
      - Code 31 (MHz)
+     - Code 0, amp alone drawn
+     - Code 12, amp alone drawn
+     - Code 31, amp alone drawn
    * - tt, 1.8 V, 27 C
+     - 2.5426
+     - 2.0026
+     - 1.5063
      - 2.5267
      - 2.0055
      - 1.5128
    * - tt, 1.8 V, 85 C
+     - 2.4705
+     - 1.9478
+     - 1.4664
      - 2.4429
      - 1.9410
      - 1.4655
    * - ss, 1.62 V, -40 C, passives high
+     - 2.0476
+     - 1.6022
+     - 1.2007
      - 2.0382
      - 1.6072
      - 1.2077
    * - ss, 1.62 V, 85 C, passives high
+     - 1.9434
+     - 1.5288
+     - 1.1486
      - 1.9169
      - 1.5189
      - 1.1443
    * - ff, 1.98 V, 85 C, passives low
+     - 3.2583
+     - 2.5715
+     - 1.9386
      - 3.2377
      - 2.5769
      - 1.9483
    * - ff, 1.62 V, 85 C, passives low
+     - 3.2596
+     - 2.5708
+     - 1.9373
      - 3.2394
      - 2.5765
      - 1.9472
    * - ff, 1.98 V, -40 C, passives low
+     - 3.4303
+     - 2.7043
+     - 2.0372
      - 3.4415
      - 2.7361
      - 2.0669
    * - ss_lowrc, 1.62 V, -40 C, passives low
+     - 3.4763
+     - 2.7252
+     - 2.0492
      - 3.4887
      - 2.7596
      - 2.0808
    * - ff_highrc, 1.98 V, 85 C, passives high
+     - 1.9177
+     - 1.5083
+     - 1.1322
      - 1.8908
      - 1.4981
      - 1.1277
 
-At the design code 12 the corner spreads from 1.4981 MHz (ff_highrc) to 2.7596 MHz (ss_lowrc), -25.1% to +38.0% of 2.0 MHz. The passives and the temperature set most of it. At the same passives and temperature the transistor corner moves it by 0.9 to 1.4% (ss_lowrc against ff at -40 C, ss at 85 C against ff_highrc).
+At the design code 12 the corner spreads from 1.5083 MHz (ff_highrc) to 2.7252 MHz (ss_lowrc), -24.6% to +36.3% of 2.0 MHz, with every leaf extracted. The passives and the temperature set most of it. Drawing the bank, the resistors and the bias tree narrowed the spread at code 12 from 1.4981 to 2.7596 MHz, because each resistor's contact heads move less over the corners than its body, and widened the bank's span from code 0 to 31, because the drawn bank adds wiring to its switched units.
 
 Trim step against code
 ----------------------
 
-The model gives the corner at all 32 codes from the block runs of each point. Each step from one code to the next lowers the corner by 1.26% (code 30 to 31, ff) to 2.19% (code 3 to 4, ss_lowrc) of its value at every point, so the corner falls monotonically with the code, and the nearer code of the search lies within about 1.1% of the target wherever the range reaches it. Codes 0 to 31 span a factor of 1.665 to 1.688 in corner. The transistor points at codes 0, 12 and 31 lie within 0.21% of the model at every point (largest at ff, 1.62 V, code 0). The model's amps are fitted under their load at the trim code, so its error grows a little away from that code.
+The model gives the corner at all 32 codes from the block runs of each point. Each step from one code to the next lowers the corner by 1.20% (code 30 to 31, ss_lowrc) to 2.52% (code 3 to 4, ss_lowrc) of its value at every point, against 1.26 to 2.19% with the amp alone drawn, so the corner falls monotonically with the code, and the nearer code of the search lies within about 1.3% of the target wherever the range reaches it. Codes 0 to 31 span a factor of 1.683 to 1.705 in corner, against 1.665 to 1.688 before. The transistor points at codes 0, 12 and 31 lie within 0.10% of the model at every point (largest at ff, 1.62 V, code 0), against 0.21% with the amp alone drawn.
 
 .. image:: trim.png
    :alt: corner against trim code at tt, ss and ff, model and transistor points
@@ -395,7 +425,7 @@ The ``model`` testbench runs .noise on the transistor filter at the trim code, a
 .. image:: noise.png
    :alt: differential output noise density at tt, 85 C, transistors and model with its parts
 
-The density is 167 nV/rtHz at 10 kHz, 84 nV/rtHz at 100 kHz and 69 nV/rtHz at 1 MHz (tt, 85 C, .noise). Below 1 MHz the flicker noise of OTA1 leads, and near the corner the resistors and OTA1 take equal shares. The integrals from 10 kHz to 2 MHz are:
+The density is 167 nV/rtHz at 10 kHz, 84 nV/rtHz at 100 kHz and 69 nV/rtHz at 1 MHz (tt, 85 C, .noise, every leaf extracted). Below 1 MHz the flicker noise of OTA1 leads, and near the corner the resistors and OTA1 take equal shares. The integrals from 10 kHz to 2 MHz are:
 
 .. list-table::
    :header-rows: 1
@@ -407,31 +437,31 @@ The density is 167 nV/rtHz at 10 kHz, 84 nV/rtHz at 100 kHz and 69 nV/rtHz at 1 
      - Both OTAs
      - 1 kOhm source
    * - tt, 1.8 V, code 12
-     - 97.45
-     - 97.47
-     - 58.57
-     - 77.46
+     - 97.44
+     - 97.41
+     - 58.47
+     - 77.47
      - 8.35
    * - ss, 1.62 V, code 0
-     - 99.75
-     - 99.76
-     - 62.38
-     - 77.40
-     - 8.45
+     - 99.89
+     - 99.85
+     - 62.37
+     - 77.51
+     - 8.48
    * - ff, 1.98 V, code 31
-     - 94.99
-     - 95.02
-     - 54.05
-     - 77.72
+     - 94.93
+     - 94.92
+     - 53.95
+     - 77.67
      - 8.18
    * - ff_highrc, 1.98 V, code 0
-     - 99.14
-     - 99.16
-     - 62.63
-     - 76.41
-     - 8.43
+     - 99.27
+     - 99.24
+     - 62.62
+     - 76.52
+     - 8.45
 
-The parts add in power. The stretch goal of 100 uVrms is met at every point, by 0.25% at ss.
+The parts add in power. The stretch goal of 100 uVrms is met at every point, by 0.1% at ss. These integrals are from the model sweep with every leaf extracted.
 
 ``make noise-split`` splits the same .noise run by device group, with the amp as its schematic so that its devices keep their names. At 85 C it gives (uVrms, flicker part in brackets):
 
@@ -499,7 +529,7 @@ The parts add in power. The stretch goal of 100 uVrms is met at every point, by 
      - 95.6
      - 99.1
 
-The network lies within 0.2% of the model's resistor share at tt. Against the previous design (138.8 uVrms at ss) the network impedance was halved, which took the resistors from 88.0 to 62.4 uVrms at ss, and OTA1's loads, pair and sinks were lengthened or widened, which took both OTAs from 107.1 to 77.4 uVrms. Four attempts are recorded in Design failures (Output noise towards the stretch row). The noise figures of the amp's own device groups come from its schematic, and the integrals above from the extracted amp.
+The network lies within 0.2% of the model's resistor share at tt. Against the previous design (138.8 uVrms at ss) the network impedance was halved, which took the resistors from 88.0 to 62.4 uVrms at ss, and OTA1's loads, pair and sinks were lengthened or widened, which took both OTAs from 107.1 to 77.4 uVrms. Four attempts are recorded in Design failures (Output noise towards the stretch row). The noise split comes from the schematics of the previous revision, with only the amp drawn, and the integrals above from the extracted leaves.
 
 Model
 -----
