@@ -78,7 +78,7 @@ The plan of the filter was read against the specification before any circuit was
      - required
      - ``benches/crossings.sh`` runs the shortest bench of each block there, on the schematic and with the amp extracted.
      - ``benches/crossings.sh``, Crossings
-     - Every block works at every crossing and no figure misses a limit, amp extracted (the quieter design was not rerun as a schematic). The trim ends 0.82% inside the window at ss with low passives and 1.98 V (2.0432 MHz) and 0.81% inside at ff with high passives (1.9557 MHz). The trimmed part drifts by -3.3 to +2.8% over temperature, which no row covers (Crossings).
+     - Every block works at every crossing and no figure misses a limit, amp extracted (the quieter design was not rerun as a schematic). The trim ends 0.82% inside the window at ss with low passives and 1.98 V (2.0432 MHz) and 0.81% inside at ff with high passives (1.9557 MHz). The trimmed part drifts by -3.3 to +2.8% over temperature, which no row covers (Crossings). The second crossing run, with every leaf extracted, also found every block working and no limit missed.
    * - E1
      - On the first run with the amp extracted, the output common-mode error over ten mismatch samples rose to 31.7 mV (four samples above 20 mV) and the nominal error to 1.5 mV. The layout had split the sink-bias resistor xrs3 into seven series segments, each with its own contact heads, so it came out about 13% above the schematic's single device and the node-A sinks ran above their design current. The slow CMFB path then sat near the end of its range.
      - serious
