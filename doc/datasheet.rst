@@ -628,4 +628,4 @@ The switch well's junction is left to Magic's extraction, which gives about 104 
 Reproduction
 ------------
 
-The drift sweep runs with ``make datasheet`` (about 8 minutes on three cores), the model sweep with ``make datasheet SWEEPS=model`` (about 5 minutes on three cores, both while the crossing runs shared the machine), and the plots with ``make datasheet-plots``, which draws from the committed data alone. The sweeps are not part of CI.
+The drift sweep runs with ``make datasheet`` (about 8 minutes on three cores, with the amp alone drawn), the model sweep with ``make datasheet SWEEPS=model`` (about 10 minutes on three cores with every leaf drawn, both while the crossing runs shared the machine), and the plots with ``make datasheet-plots``, which draws from the committed data alone. The sweeps are not part of CI.
