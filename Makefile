@@ -50,28 +50,10 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds
 
 # magic exits 0 when the script fails, so the gds must be new
-build/layout/amp.gds: layout/amp.tcl layout/common.tcl spice/amp.spice
+build/layout/%.gds: layout/%.tcl layout/common.tcl spice/%.spice
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/amp.tcl </dev/null >build/layout/magic.log 2>&1
-	test -f $@
-
-build/layout/bias.gds: layout/bias.tcl layout/common.tcl spice/bias.spice
-	mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bias.tcl </dev/null >build/layout/bias-magic.log 2>&1
-	test -f $@
-
-build/layout/capbank.gds: layout/capbank.tcl layout/common.tcl spice/capbank.spice
-	mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/capbank.tcl </dev/null >build/layout/magic_capbank.log 2>&1
-	test -f $@
-
-build/layout/resistors.gds: layout/resistors.tcl layout/common.tcl spice/resistors.spice
-	mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/resistors.tcl </dev/null >build/layout/resistors.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	test -f $@
 
 layout-png: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds
