@@ -42,7 +42,7 @@ Every figure below is from the `signoff run` of each configuration in `.ci/run` 
 
 The loop-gain crossovers lie at 47 to 76 MHz and the differential gain margins at 8.4 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (94.9 to 99.9 µVrms), with 0.1% to spare at ss. The noise came down from 138.8 µVrms with the network impedance halved and quieter amp loads and input pair, which cost about 4 degrees of differential margin, 2 dB of gain margin and 2.6 µs of start-up against the previous design (datasheet, Output noise density). The model now reads the corner up to 0.094% off the transistors, against 0.015% with the bank and resistors as schematics. Its resistors are the kit's devices without the wiring of the drawn row, which is the likely cause. The two effects were not separated.
 
-`.ci/run` on a clean clone of this revision, with an empty HOME, passed in 18 minutes on 8 cores, with the same figures as the run that the table above is taken from. Its last lines:
+`.ci/run` on a clean clone of this revision, with an empty HOME, passed in 18 to 19 minutes on 8 cores in its last two runs, with the same figures as the run that the table above is taken from. Its last lines:
 
 | Configuration | Last line |
 |---|---|
