@@ -11,26 +11,26 @@ xa s2p s2n a2p a2n outp outn vcm ibias vdd 0 amp
 
 * resistors as the resistors block draws them, units in series
 .subckt chain_r2 a b
-xu0 a n1 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu1 n1 n2 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu3 n3 n4 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu4 n4 n5 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu5 n5 b 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu0 a n1 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu1 n1 n2 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu2 n2 n3 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu3 n3 n4 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu4 n4 n5 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu5 n5 b 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
 .ends chain_r2
 .subckt chain_rq a b
-xu0 a n1 0 sky130_fd_pr__res_high_po w=1.41 l=5.33
-xu1 n1 n2 0 sky130_fd_pr__res_high_po w=1.41 l=5.33
-xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=5.33
-xu3 n3 b 0 sky130_fd_pr__res_high_po w=1.41 l=5.33
+xu0 a n1 0 sky130_fd_pr__res_high_po w=5.73 l=25.29
+xu1 n1 n2 0 sky130_fd_pr__res_high_po w=5.73 l=25.29
+xu2 n2 n3 0 sky130_fd_pr__res_high_po w=5.73 l=25.29
+xu3 n3 b 0 sky130_fd_pr__res_high_po w=5.73 l=25.29
 .ends chain_rq
 .subckt chain_r3 a b
-xu0 a n1 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu1 n1 n2 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu3 n3 n4 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu4 n4 n5 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
-xu5 n5 b 0 sky130_fd_pr__res_high_po w=1.41 l=4.95
+xu0 a n1 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu1 n1 n2 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu2 n2 n3 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu3 n3 n4 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu4 n4 n5 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
+xu5 n5 b 0 sky130_fd_pr__res_high_po w=5.73 l=23.76
 .ends chain_r3
 
 * input resistors r2, driven from the common mode as from the first amp

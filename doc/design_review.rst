@@ -148,9 +148,9 @@ The plan of the filter was read against the specification before any circuit was
    * - L3
      - Over ten fixed-seed mismatch samples the resistor ratios Rq/R2, R3/R2 and R1/R3 of either half err by up to 1.47%, against 0.55% that the trim range leaves at the passive crossings. The kit gives each res_high_po head a spread of 6.3%/sqrt(w), which at w = 1.41 um is more than a 5 um body's. One device for each resistor read 0.48 to 1.21% on the same samples.
      - moderate
-     - None yet. Units of w = 2.85 um would lower the spread to about 0.4 times at four times the area and substrate capacitance. The row stands in ``signoff/pending`` with its figure.
+     - Every unit widened to w = 5.73 um at the same values, order and unit count, where a head of about 59 Ohm spreads by about 1.5 Ohm. The row grew from 2,623 to 12,824 um2.
      - row ratio_match in ``signoff/resistors.toml``
-     - Not met: 0.64 to 1.47% over the ten samples, 0.058% without mismatch at tt.
+     - Met: 0.10 to 0.25% over the ten samples, 0.010% without mismatch at tt (``signoff run signoff/resistors.toml``, extracted row).
    * - L4
      - Splitting each resistor into units of about 1.5 kOhm puts up to six pairs of contact heads into each, and the heads move only about 12.5% over the resistor corners with no temperature coefficient, so the resistors' corner spread shrinks by about 0.3% and both trim ends move towards 2.0 MHz.
      - minor

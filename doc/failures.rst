@@ -187,9 +187,11 @@ Amp layout script
 Resistor ratios under mismatch
 ------------------------------
 
-The ``ratio_match`` row of ``signoff/resistors.toml`` is not met. Its ten fixed-seed samples at tt read 0.64 to 1.47% of worst ratio error against 0.55% (extracted row, ``signoff run signoff/resistors.toml``), with the largest error on r1/r3. Without mismatch every ratio lies within 0.1% of its design value at all five corners.
+The first drawn row, of units w = 1.41 um wide, missed the ``ratio_match`` row of ``signoff/resistors.toml``. Its ten fixed-seed samples at tt read 0.64 to 1.47% of worst ratio error against 0.55% (extracted row, ``signoff run signoff/resistors.toml``), with the largest error on r1/r3. Without mismatch every ratio lies within 0.1% of its design value at all five corners.
 
 The kit gives each res_high_po contact head a spread of 6.3%/sqrt(w) and the body 2.06%/sqrt(w l), so at w = 1.41 a head of about 220 Ohm spreads by 12 Ohm, more than the 9 Ohm of a 5 um body. The interleaved row has 21 units in each half, and every unit brings its own heads, so the six ratio errors spread by 0.41 to 0.71% (one sigma over the ten samples). The same bench and seeds on the previous network, one device for each resistor, spread by 0.46 to 0.68% and read 0.48 to 1.21% of worst ratio error (``signoff sim`` on a copy of the block with those devices, schematic). Neither arrangement meets the row, so the limit is out of reach at this width. Wider units of the same values lower the spread of a unit to about 0.4 times at w = 2.85 and 0.2 times at w = 5.73, at four and sixteen times the resistor area and substrate capacitance.
+
+The second attempt keeps the row of 21 units a half, with its order and dummies, and widens every unit to w = 5.73 um (about 1.5 kOhm at l = 23.76 to 25.29 um). A head there is about 59 Ohm and spreads by about 1.5 Ohm, less than the body of a unit. The same ten samples read 0.10 to 0.25% of worst ratio error, and 0.010% without mismatch at tt (``signoff run signoff/resistors.toml``, extracted row). The row is met. The drawn row grew from 2,623 to 12,824 um2. W = 2.85 um was not tried, because the hand estimate put its worst sample near 0.58%.
 
 Bank capacitance after drawing
 ------------------------------

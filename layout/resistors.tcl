@@ -22,15 +22,17 @@ set ports {inp inn s1p s1n o1p o1n s2p s2n outp outn vss}
 # coordinates are in internal units of 5 nm
 # unit lengths and chain ends from the schematic
 proc read_schematic {path} {
-    global chains dummies
+    global chains dummies width
     set file [open $path]
     set text [read $file]
     close $file
     set dummies {}
     foreach line [split $text \n] {
         set line [string trim [lindex [split $line \$] 0]]
-        if {![regexp {^(x\w+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po\s+w=1\.41\s+l=(\S+)$} \
-                $line -> name plus minus l]} continue
+        if {![regexp {^(x\w+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po\s+w=(\S+)\s+l=(\S+)$} \
+                $line -> name plus minus w l]} continue
+        if {![info exists width]} {set width $w}
+        if {$w ne $width} {error "$name has w = $w, the row is drawn at w = $width"}
         if {[regexp {^(x\w+)_(\d+)$} $name -> base index]} {
             dict set chains $base $index [list $plus $minus $l]
         } elseif {$plus eq "vss" && $minus eq "vss"} {
@@ -64,7 +66,8 @@ proc cell_shapes {cell} {
 proc unit_cell {l} {
     global unit_cells
     if {![info exists unit_cells($l)]} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $l nx 1]
+        global width
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_[string map {. p} $width] l $l nx 1]
         snap internal
         set unit_cells($l) [list $cell [cell_shapes $cell]]
     }

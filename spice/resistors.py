@@ -5,10 +5,12 @@ from pathlib import Path
 
 OUTPUT = Path(__file__).with_name("resistors.spice")
 
-# res_high_po of w = 1.41 at tt, 27 C: contact heads plus body, fitted to the kit's model
-HEAD = 277.89
-SHEET = 230.307
-WIDTH = 1.41
+# res_high_po of w = 5.73 at tt, 27 C: contact heads plus body, fitted to the kit's model.
+# the kit spreads each head by 6.3 %/sqrt(w) and the body by 2.06 %/sqrt(w l), so the narrower
+# units of 1.41 um missed the ratio row by a factor of three under mismatch
+HEAD = 72.757
+SHEET = 56.642
+WIDTH = 5.73
 GRID = 0.01
 TOLERANCE = 1e-3
 

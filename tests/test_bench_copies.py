@@ -28,15 +28,15 @@ def test_replicas_follow_the_amp():
 
 def block_units(text):
     units = {}
-    for name, index, length in re.findall(r"^(xr\w+)_(\d+) .*res_high_po w=1\.41 l=(\S+)", text, re.M):
-        units.setdefault(name, {})[int(index)] = length
+    for name, index, width, length in re.findall(r"^(xr\w+)_(\d+) .*res_high_po w=(\S+) l=(\S+)", text, re.M):
+        units.setdefault(name, {})[int(index)] = (width, length)
     return {name: [found[index] for index in sorted(found)] for name, found in units.items()}
 
 
 def bench_chains(text):
     chains = {}
     for name, body in re.findall(r"^\.subckt chain_(\w+) a b\n(.*?)^\.ends", text, re.M | re.S):
-        chains[name] = re.findall(r"^xu\d+ .*res_high_po w=1\.41 l=(\S+)", body, re.M)
+        chains[name] = re.findall(r"^xu\d+ .*res_high_po w=(\S+) l=(\S+)", body, re.M)
     return chains
 
 
@@ -54,7 +54,7 @@ def test_integrator_resistors_follow_the_block():
 
 def test_chain_reader_sees_a_changed_unit():
     deck = (ROOT / "benches/integrator.sp").read_text()
-    changed = deck.replace("xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=4.95", "xu2 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=4.96", 1)
+    changed = deck.replace("xu2 n2 n3 0 sky130_fd_pr__res_high_po w=5.73 l=23.76", "xu2 n2 n3 0 sky130_fd_pr__res_high_po w=5.73 l=23.77", 1)
     assert changed != deck
     assert bench_chains(changed)["r2"] != bench_chains(deck)["r2"]
 

@@ -241,7 +241,7 @@ def test_network_resistors():
     assert set(devices) == {"r1", "rq", "r2", "r3"}
     for model, width, length, count in devices.values():
         assert model == "sky130_fd_pr__res_high_po"
-        assert width == 1.41
+        assert width == 5.73
         assert count > 1
     assert devices["r2"] == devices["r3"]
     assert devices["r1"][2] * devices["r1"][3] > devices["rq"][2] * devices["rq"][3]
