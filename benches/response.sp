@@ -22,8 +22,10 @@ if (cm1 lt 0.02) & (cm2 lt 0.02)
   meas ac ref find gain at=100k
   let drop = gain - ref + 3.0103
   meas ac fc when drop=0 fall=1
+  meas ac top max gain from=10k to=20meg
   let fc_mhz = fc/1e6
-  print fc_mhz
+  let peaking_db = top - ref
+  print fc_mhz peaking_db
 else
   echo "error: the filter sits in a dc state off vcm"
   print cm1 cm2

@@ -86,3 +86,26 @@ def test_missing_header(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert bench.main() != 0
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_levels_for_the_leaves(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt amp a b\n.ends\n.subckt capbank a b\n.ends\n")
+    assert bench.levels(cells) == bench.LEVELS
+
+
+def test_levels_for_the_flat_macro(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* flat\n.SUBCKT FILTER inp inn\n.ends\n.subckt network a\n.ends\n")
+    assert bench.levels(cells) == []
+
+
+def test_levels_with_the_filter_alone(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt filter inp inn\n.ends\n")
+    assert bench.levels(cells) == [bench.LEVELS[0]]
+
+
+def test_levels_missing_netlist(tmp_path):
+    with pytest.raises(bench.BenchError, match="does not exist"):
+        bench.levels(tmp_path / "cells.spice")

@@ -16,6 +16,7 @@ CODE_DELAY = 100e-9
 EDGE = 1e-9
 RUN_TIMEOUT = 600
 PAIRS = [("outp", "outn"), ("xdut.o1p", "xdut.o1n")]
+LEVELS = [ROOT / "spice/network.spice", ROOT / "spice/filter.spice"]
 
 
 class BenchError(RuntimeError):
@@ -60,12 +61,32 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
+def subcircuits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
+
+
+# the flat macro brings its own filter, the leaves need the levels above them
+def levels(netlist_path):
+    given = {name.lower() for name in subcircuits(netlist_path)}
+    wanted = []
+    for path in LEVELS:
+        names = {name.lower() for name in subcircuits(path)}
+        if not names:
+            raise BenchError(f"{path} defines no subcircuit")
+        if names <= given:
+            continue
+        if names & given:
+            raise BenchError(f"{netlist_path} defines only part of {path}")
+        wanted.append(path)
+    return wanted
+
+
 def netlist(env, code, code_sources):
     includes = [Path(env[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
-    includes += [ROOT / "spice/network.spice", ROOT / "spice/filter.spice"]
-    for path in includes[2:]:
-        if not Path(path).is_file():
-            raise BenchError(f"{path} does not exist")
+    includes += levels(includes[1])
     lines = [f".include {path}" for path in includes]
     lines += [
         "",

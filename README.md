@@ -63,10 +63,10 @@ Every leaf is drawn by a short Magic script from the kit's device generators and
 |---|---|---|---|---|
 | amp | layout/amp.tcl | signoff/amp.toml | 44,355 µm² | phase margin closing an integrator, at least 55 deg (locked) |
 | capbank | layout/capbank.tcl | signoff/capbank.toml | 21,612 µm² | capacitance at code 31 over code 0, at least 1.654 |
-| resistors | layout/resistors.tcl | signoff/resistors.toml | 2,623 µm² | worst of Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55% (pending) |
+| resistors | layout/resistors.tcl | signoff/resistors.toml | 12,824 µm² | worst of Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55% |
 | bias | layout/bias.tcl | signoff/bias.toml | 1,257 µm² | each output current against twice iref, within 5% |
 
-The amp's extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The bank's extraction puts about 104 fF from `sum` to `vdd`, the switch well's junction, which Magic reads about three times lower than the kit's diode model gives. The bank's fixed plates are 21.33 µm so that its extraction holds the schematic's capacitance at code 12. The resistors' ratio row is not met: the kit's mismatch of the contact heads at w = 1.41 µm gives up to 1.47% against 0.55% (Design review, L3).
+The amp's extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The bank's extraction puts about 104 fF from `sum` to `vdd`, the switch well's junction, which Magic reads about three times lower than the kit's diode model gives. The bank's fixed plates are 21.33 µm so that its extraction holds the schematic's capacitance at code 12. The resistor units are 5.73 µm wide, because at 1.41 µm the kit's mismatch of the contact heads gave ratio errors of up to 1.47% against 0.55% (Design review, L3).
 
 ![amp layout](doc/amp_layout.png)
 
@@ -123,7 +123,7 @@ The filter's rows run on the drawn leaves, which `make layout` builds from their
 |---|---|
 | ngspice 45 | every bench |
 | sky130A PDK under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the combined models, and Magic's device generators |
-| Magic 8.3 | draws the amp and the resistors from `layout/amp.tcl` and `layout/resistors.tcl` |
+| Magic 8.3 | draws every leaf from `layout/amp.tcl`, `layout/capbank.tcl`, `layout/resistors.tcl` and `layout/bias.tcl` |
 | KLayout, netgen | DRC and LVS of the drawn blocks, run by signoff; KLayout's Python draws the layout pictures |
 | signoff | the sign-off of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. |
 | Python 3 with numpy, pytest | trim procedure and its tests, installed into `build/venv` from PyPI |
