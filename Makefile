@@ -8,7 +8,7 @@ PLOTS ?= drift trim noise responses
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim stepcheck noise-split clean layout layout-png crossings crossings-schematic datasheet datasheet-plots
+.PHONY: all venv test signoff sim stepcheck noise-split clean layout lef antenna layout-png crossings crossings-schematic datasheet datasheet-plots
 
 all: test signoff
 
@@ -28,6 +28,7 @@ signoff: venv layout
 	signoff run signoff/bias.toml
 	signoff run signoff/capbank.toml
 	signoff run signoff/resistors.toml
+	signoff run signoff/macro.toml
 
 sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -47,7 +48,10 @@ noise-split: venv
 # drawn blocks from their magic scripts, and pictures of them
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds
+layout: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds build/layout/filter.gds build/lef/filter.lef
+
+# the macro places the leaves' gds
+build/layout/filter.gds: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds spice/network.spice
 
 # magic exits 0 when the script fails, so the gds must be new
 build/layout/%.gds: layout/%.tcl layout/common.tcl spice/%.spice
@@ -56,8 +60,27 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl spice/%.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	test -f $@
 
-layout-png: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds
+# the macro's abstract: magic hides all but the pins, and the pins take back the metal it leaves bare
+lef: build/lef/filter.lef
+
+build/lef/filter.lef: build/layout/filter.gds layout/lef.tcl layout/lef_pins.py
+	mkdir -p build/lef
+	rm -f $@ build/lef/filter_hidden.lef
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl </dev/null >build/lef/filter.log 2>&1
+	$${PYTHON_EXE:-python3} layout/lef_pins.py build/layout/filter.gds build/lef/filter_hidden.lef $@
+
+# antenna check of the macro with the kit's rules, which signoff leaves out; fails on any violation
+antenna: build/layout/filter.gds
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antenna.tcl </dev/null >build/antenna/filter.log 2>&1
+	grep -q 'antennacheck finished' build/antenna/filter.log
+	cat build/antenna/filter.rpt
+	grep -q '^0 violations' build/antenna/filter.rpt
+
+layout-png: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds build/layout/filter.gds
 	for cell in amp bias capbank resistors; do $${PYTHON_EXE:-python3} layout/amp_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/filter.gds doc/filter_layout.png --pins
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: venv layout

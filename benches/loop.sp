@@ -2,6 +2,7 @@ PauBasebandTrim loop: return ratio of each amp in the closed filter
 .include code.spice
 .include supplies.spice
 .include ../spice/network.spice
+.include ../spice/wiring.spice
 
 * top rebuilt with the amp outputs cut at their pins
 vinp srcp vcmsrc 0
@@ -10,6 +11,7 @@ xbias iref ib1 ib2 vdd 0 bias
 xa1 s1p s1n a1p a1n o1p o1n vcm ib1 vdd 0 amp
 xa2 s2p s2n a2p a2n outp outn vcm ib2 vdd 0 amp
 xnet inp inn s1p s1n o1p o1n s2p s2n outp outn d0 d1 d2 d3 d4 vdd 0 network
+xwiring s1p s1n o1p o1n s2p s2n outp outn ib1 ib2 vcm 0 wiring
 
 * double injection probes, series voltage and shunt current
 vj1p a1p o1p dc 0 ac 0

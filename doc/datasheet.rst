@@ -99,7 +99,7 @@ The runs are:
 
 - Filter sign-off. ``signoff run signoff/filter.toml`` in ``.ci/run`` on a clean clone of this revision, at the five corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). The worst corner is given. The crossovers and gain margins are printed by its ``loop`` testbench and are not rows.
 - Amp sign-off. ``signoff run signoff/amp.toml`` in the same run, with the amp alone at tt, ss and ff.
-- Drift sweep. ``make datasheet``, which runs ``datasheet/sweep.py drift`` (Drift of the trimmed corner). It ran on the previous revision, with only the amp drawn, and was not repeated with every leaf drawn.
+- Drift sweep. ``make datasheet``, which runs ``datasheet/sweep.py drift`` (Drift of the trimmed corner), with every leaf extracted.
 - Model sweep. ``make datasheet SWEEPS=model``, which runs the ``model`` testbench at the five corners and four crossings (Untrimmed spread, Trim step against code, Output noise density).
 
 The verdicts of every sign-off are given in the README.
@@ -276,7 +276,7 @@ The noise stretch goal of 100 uVrms is met at every corner (94.9 to 99.9 uVrms),
 Drift of the trimmed corner
 ---------------------------
 
-The part is trimmed once at 27 C and then runs over the whole temperature and supply range at the code that the trim chose. The drift sweep runs the ``response`` testbench (ac, corner relative to the gain at 100 kHz) at each of the five sign-off corners, at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V, on the extracted amp. Each corner keeps the code that the trim chooses at 27 C and the corner's own supply (0, 12 or 31) at every temperature and supply. Every one of the 45 runs gave its figure, and the full set is kept in ``doc/data/drift.csv``.
+The part is trimmed once at 27 C and then runs over the whole temperature and supply range at the code that the trim chose. The drift sweep runs the ``response`` testbench (ac, corner relative to the gain at 100 kHz) at each of the five sign-off corners, at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V, with every leaf extracted. Each corner keeps the code that the trim chooses at 27 C and the corner's own supply (0, 12 or 31) at every temperature and supply. Every one of the 45 runs gave its figure, and the full set is kept in ``doc/data/drift.csv``.
 
 .. image:: drift.png
    :alt: corner error against temperature, one line per corner and supply
@@ -292,43 +292,43 @@ The part is trimmed once at 27 C and then runs over the whole temperature and su
      - Worst error
    * - tt
      - 12
-     - 2.0548 to 2.0618
-     - 2.0034 to 2.0058
-     - 1.9403 to 1.9411
-     - +3.09% (-40 C, 1.98 V)
+     - 2.0537 to 2.0612
+     - 2.0044 to 2.0069
+     - 1.9433 to 1.9441
+     - +3.06% (-40 C, 1.98 V)
    * - ss
      - 0
-     - 2.0382 to 2.0383
-     - 1.9824 to 1.9827
-     - 1.9162 to 1.9169
-     - -4.19% (85 C, 1.98 V)
+     - 2.0458 to 2.0459
+     - 1.9914 to 1.9917
+     - 1.9271 to 1.9275
+     - -3.65% (85 C, 1.98 V)
    * - ff
      - 31
-     - 2.0598 to 2.0669
-     - 2.0085 to 2.0110
-     - 1.9472 to 1.9484
-     - +3.34% (-40 C, 1.8 V)
+     - 2.0585 to 2.0659
+     - 2.0092 to 2.0118
+     - 1.9498 to 1.9510
+     - +3.30% (-40 C, 1.98 V)
    * - ss_lowrc
      - 31
-     - 2.0809 to 2.0993
-     - 2.0366 to 2.0427
-     - 1.9764 to 1.9791
-     - +4.96% (-40 C, 1.98 V)
+     - 2.0540 to 2.0735
+     - 2.0129 to 2.0193
+     - 1.9554 to 1.9583
+     - +3.68% (-40 C, 1.98 V)
    * - ff_highrc
      - 0
-     - 2.0099 to 2.0101
-     - 1.9551 to 1.9552
-     - 1.8908 to 1.8914
-     - -5.46% (85 C, 1.98 V)
+     - 2.0417 to 2.0418
+     - 1.9877
+     - 1.9244 to 1.9248
+     - -3.78% (85 C, 1.98 V)
 
-Each range spans the three supplies. At 27 C every point lies inside ±3% of 2.0 MHz (-2.24 to +2.13%). Against its own 27 C figure at the same supply, the corner rises by 2.2 to 2.8% at -40 C and falls by 3.0 to 3.4% at 85 C. Supply moves it by less than 0.4% except at ss_lowrc and -40 C, where it rises by 0.9% from 1.62 to 1.98 V. At tt, 27 C and 1.8 V the sweep gives 2.0056 MHz, the figure of the filter sign-off.
+Each range spans the three supplies. At 27 C every point lies inside ±3% of 2.0 MHz (-0.62 to +0.96%). Against its own 27 C figure at the same supply, the corner rises by 2.0 to 2.7% at -40 C and falls by 2.9 to 3.2% at 85 C. Supply moves it by less than 0.4% except at ss_lowrc and -40 C, where it rises by 0.9% from 1.62 to 1.98 V. At tt, 27 C and 1.8 V the sweep gives 2.0067 MHz, the figure of the ``response`` testbench at that point.
 
-13 of the 45 points leave ±3% of 2.0 MHz. These are tt at -40 C and 1.8 or 1.98 V, ff at -40 C and 1.8 or 1.98 V, ss and ff_highrc at 85 C and ss_lowrc at -40 C, at every supply. The specification holds the corner after trim at 27 C only, so no row of the sign-off covers this drift. Even a part trimmed to exactly 2.0 MHz at 27 C would fall by 3.0 to 3.4% at 85 C and leave the window there. The drift is the resistors' temperature coefficient, which the trim at one temperature cannot follow (design review M2).
+12 of the 45 points leave ±3% of 2.0 MHz. These are tt, ff and ss_lowrc at -40 C and 1.8 or 1.98 V, and ss and ff_highrc at 85 C at every supply. The specification holds the corner after trim at 27 C only, so no row of the sign-off covers this drift. Even a part trimmed to exactly 2.0 MHz at 27 C would fall by 2.9 to 3.2% at 85 C and leave the window there. The drift is the resistors' temperature coefficient, which the trim at one temperature cannot follow (design review M2).
 
 Untrimmed spread
 ----------------
 
-The ``model`` testbench runs the transistor filter at codes 0, 12 and 31 with the amp extracted. The model sweep ran it at the five sign-off corners and at the crossings of ``benches/crossings.sh`` (ff at 1.62 V, ss at 85 C, ff at -40 C), and at tt and 85 C. The table gives the transistor corners, from ``doc/data/codes.csv``.
+The ``model`` testbench runs the transistor filter at codes 0, 12 and 31 with every leaf extracted. The model sweep ran it at the five sign-off corners and at the crossings of ``benches/crossings.sh`` (ff at 1.62 V, ss at 85 C, ff at -40 C), and at tt and 85 C. The table gives the transistor corners, from ``doc/data/codes.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -337,79 +337,79 @@ The ``model`` testbench runs the transistor filter at codes 0, 12 and 31 with th
      - Code 0 (MHz)
      - Code 12 (MHz)
      - Code 31 (MHz)
-     - Code 0, amp alone drawn
-     - Code 12, amp alone drawn
-     - Code 31, amp alone drawn
+     - Code 0, 1.41 um units
+     - Code 12, 1.41 um units
+     - Code 31, 1.41 um units
    * - tt, 1.8 V, 27 C
+     - 2.5499
+     - 2.0067
+     - 1.5083
      - 2.5426
      - 2.0026
      - 1.5063
-     - 2.5267
-     - 2.0055
-     - 1.5128
    * - tt, 1.8 V, 85 C
+     - 2.4678
+     - 1.9441
+     - 1.4625
      - 2.4705
      - 1.9478
      - 1.4664
-     - 2.4429
-     - 1.9410
-     - 1.4655
    * - ss, 1.62 V, -40 C, passives high
+     - 2.0458
+     - 1.5996
+     - 1.1978
      - 2.0476
      - 1.6022
      - 1.2007
-     - 2.0382
-     - 1.6072
-     - 1.2077
    * - ss, 1.62 V, 85 C, passives high
+     - 1.9275
+     - 1.5150
+     - 1.1373
      - 1.9434
      - 1.5288
      - 1.1486
-     - 1.9169
-     - 1.5189
-     - 1.1443
    * - ff, 1.98 V, 85 C, passives low
+     - 3.2842
+     - 2.5898
+     - 1.9510
      - 3.2583
      - 2.5715
      - 1.9386
-     - 3.2377
-     - 2.5769
-     - 1.9483
    * - ff, 1.62 V, 85 C, passives low
+     - 3.2855
+     - 2.5891
+     - 1.9497
      - 3.2596
      - 2.5708
      - 1.9373
-     - 3.2394
-     - 2.5765
-     - 1.9472
    * - ff, 1.98 V, -40 C, passives low
+     - 3.4840
+     - 2.7445
+     - 2.0659
      - 3.4303
      - 2.7043
      - 2.0372
-     - 3.4415
-     - 2.7361
-     - 2.0669
    * - ss_lowrc, 1.62 V, -40 C, passives low
+     - 3.4896
+     - 2.7336
+     - 2.0540
      - 3.4763
      - 2.7252
      - 2.0492
-     - 3.4887
-     - 2.7596
-     - 2.0808
    * - ff_highrc, 1.98 V, 85 C, passives high
+     - 1.9244
+     - 1.5122
+     - 1.1342
      - 1.9177
      - 1.5083
      - 1.1322
-     - 1.8908
-     - 1.4981
-     - 1.1277
 
-At the design code 12 the corner spreads from 1.5083 MHz (ff_highrc) to 2.7252 MHz (ss_lowrc), -24.6% to +36.3% of 2.0 MHz, with every leaf extracted. The passives and the temperature set most of it. Drawing the bank, the resistors and the bias tree narrowed the spread at code 12 from 1.4981 to 2.7596 MHz, because each resistor's contact heads move less over the corners than its body, and widened the bank's span from code 0 to 31, because the drawn bank adds wiring to its switched units.
+At the design code 12 the corner spreads from 1.5122 MHz (ff_highrc) to 2.7445 MHz (ff at -40 C), -24.4% to +37.2% of 2.0 MHz, with every leaf extracted. The passives and the temperature set most of it. The resistor units of 5.73 um carry a smaller share of contact heads than the 1.41 um units of the previous revision (the last three columns, from the model sweep of that revision), and the heads move less than the body over the corners and the temperature, so the spread grew, most at -40 C.
 
 Trim step against code
 ----------------------
 
-The model gives the corner at all 32 codes from the block runs of each point. Each step from one code to the next lowers the corner by 1.20% (code 30 to 31, ss_lowrc) to 2.52% (code 3 to 4, ss_lowrc) of its value at every point, against 1.26 to 2.19% with the amp alone drawn, so the corner falls monotonically with the code, and the nearer code of the search lies within about 1.3% of the target wherever the range reaches it. Codes 0 to 31 span a factor of 1.683 to 1.705 in corner, against 1.665 to 1.688 before. The transistor points at codes 0, 12 and 31 lie within 0.10% of the model at every point (largest at ff, 1.62 V, code 0), against 0.21% with the amp alone drawn.
+The model gives the corner at all 32 codes from the block runs of each point. Each step from one code to the next lowers the corner by 1.20% (code 30 to 31, ss_lowrc) to 2.52% (code 3 to 4, ss_lowrc) of its value at every point, so the corner falls monotonically with the code, and the nearer code of the search lies within about 1.3% of the target wherever the range reaches it. Codes 0 to 31 span a factor of 1.683 to 1.705 in corner. The transistor points at codes 0, 12 and 31 lie within 0.47% of the model at every point (largest at ss, code 0), against 0.10% with the resistor units of 1.41 um. The model carries the resistors' values but not their capacitance to the substrate, which is about fifteen times larger at 5.73 um.
 
 .. image:: trim.png
    :alt: corner against trim code at tt, ss and ff, model and transistor points
@@ -425,7 +425,7 @@ The ``model`` testbench runs .noise on the transistor filter at the trim code, a
 .. image:: noise.png
    :alt: differential output noise density at tt, 85 C, transistors and model with its parts
 
-The density is 167 nV/rtHz at 10 kHz, 84 nV/rtHz at 100 kHz and 69 nV/rtHz at 1 MHz (tt, 85 C, .noise, every leaf extracted). Below 1 MHz the flicker noise of OTA1 leads, and near the corner the resistors and OTA1 take equal shares. The integrals from 10 kHz to 2 MHz are:
+The density is 166 nV/rtHz at 10 kHz, 83 nV/rtHz at 100 kHz and 68 nV/rtHz at 1 MHz (tt, 85 C, .noise, every leaf extracted). Below 1 MHz the flicker noise of OTA1 leads, and near the corner the resistors and OTA1 take equal shares. The integrals from 10 kHz to 2 MHz are:
 
 .. list-table::
    :header-rows: 1
@@ -437,31 +437,31 @@ The density is 167 nV/rtHz at 10 kHz, 84 nV/rtHz at 100 kHz and 69 nV/rtHz at 1 
      - Both OTAs
      - 1 kOhm source
    * - tt, 1.8 V, code 12
-     - 97.44
-     - 97.41
-     - 58.47
-     - 77.47
-     - 8.35
+     - 96.54
+     - 96.37
+     - 58.54
+     - 76.10
+     - 8.34
    * - ss, 1.62 V, code 0
-     - 99.89
-     - 99.85
-     - 62.37
-     - 77.51
-     - 8.48
+     - 99.17
+     - 98.93
+     - 62.57
+     - 76.16
+     - 8.46
    * - ff, 1.98 V, code 31
-     - 94.93
-     - 94.92
-     - 53.95
-     - 77.67
-     - 8.18
+     - 93.82
+     - 93.71
+     - 53.88
+     - 76.24
+     - 8.17
    * - ff_highrc, 1.98 V, code 0
-     - 99.27
-     - 99.24
+     - 98.56
+     - 98.34
      - 62.62
-     - 76.52
+     - 75.36
      - 8.45
 
-The parts add in power. The stretch goal of 100 uVrms is met at every point, by 0.1% at ss. These integrals are from the model sweep with every leaf extracted.
+The parts add in power. The stretch goal of 100 uVrms is met at every point, by 0.8% at ss. These integrals are from the model sweep with every leaf extracted.
 
 ``make noise-split`` splits the same .noise run by device group, with the amp as its schematic so that its devices keep their names. At 85 C it gives (uVrms, flicker part in brackets):
 
@@ -475,61 +475,61 @@ The parts add in power. The stretch goal of 100 uVrms is met at every point, by 
      - ss_lowrc, code 31
      - ff_highrc, code 0
    * - OTA1 input pair
-     - 44.1 (28.6)
-     - 44.5 (28.6)
-     - 43.6 (28.5)
+     - 44.2 (28.6)
+     - 44.6 (28.7)
+     - 43.7 (28.5)
      - 44.2 (28.4)
-     - 43.9 (28.8)
+     - 44.1 (28.8)
    * - OTA1 fixed loads
-     - 30.4 (9.1)
-     - 30.5 (8.9)
-     - 30.3 (9.4)
+     - 30.5 (9.2)
+     - 30.6 (8.9)
+     - 30.4 (9.4)
      - 30.3 (8.8)
-     - 30.5 (9.5)
+     - 30.7 (9.5)
    * - OTA1 steered loads
-     - 31.6 (19.9)
-     - 31.5 (19.5)
-     - 31.7 (20.4)
+     - 31.7 (19.9)
+     - 31.6 (19.5)
+     - 31.8 (20.4)
      - 31.3 (19.3)
-     - 31.9 (20.5)
+     - 32.0 (20.5)
    * - OTA1 node-A sinks
-     - 29.3 (9.9)
-     - 28.2 (9.1)
-     - 30.7 (10.9)
-     - 32.3 (11.4)
-     - 26.8 (8.7)
+     - 26.5 (8.3)
+     - 25.5 (7.7)
+     - 27.8 (9.2)
+     - 29.2 (9.7)
+     - 24.2 (7.2)
    * - OTA1, all
-     - 68.8
-     - 68.6
-     - 69.0
-     - 69.9
      - 67.8
+     - 67.7
+     - 67.9
+     - 68.6
+     - 67.1
    * - OTA2, all
-     - 35.4
-     - 35.5
-     - 35.6
-     - 36.0
+     - 34.7
+     - 34.8
+     - 34.7
      - 35.1
+     - 34.4
    * - R1, Rq, R2, R3 and switches
-     - 58.5
-     - 62.3
+     - 58.7
+     - 62.7
      - 54.0
-     - 53.7
-     - 62.6
+     - 54.0
+     - 62.8
    * - 1 kOhm source
-     - 8.3
      - 8.4
+     - 8.5
      - 8.2
      - 8.2
-     - 8.4
+     - 8.5
    * - Total
-     - 97.3
-     - 99.6
-     - 94.9
-     - 95.6
-     - 99.1
+     - 96.5
+     - 99.0
+     - 93.8
+     - 94.5
+     - 98.5
 
-The network lies within 0.2% of the model's resistor share at tt. Against the previous design (138.8 uVrms at ss) the network impedance was halved, which took the resistors from 88.0 to 62.4 uVrms at ss, and OTA1's loads, pair and sinks were lengthened or widened, which took both OTAs from 107.1 to 77.4 uVrms. Four attempts are recorded in Design failures (Output noise towards the stretch row). The noise split comes from the schematics of the previous revision, with only the amp drawn, and the integrals above from the extracted leaves.
+The network lies within 0.3% of the model's resistor share at tt. Against the previous design (138.8 uVrms at ss) the network impedance was halved, which took the resistors from 88.0 to 62.4 uVrms at ss, and OTA1's loads, pair and sinks were lengthened or widened, which took both OTAs from 107.1 to 77.4 uVrms. Four attempts are recorded in Design failures (Output noise towards the stretch row). The sink resistors of 1.27 kOhm (design review L6) took OTA1's sinks from 28.2 to 25.5 uVrms at ss. The noise split comes from the schematics of this revision (``make noise-split`` at each corner), and the integrals above from the extracted leaves.
 
 Model
 -----
@@ -585,16 +585,16 @@ Every leaf of the filter is drawn by its own Magic script from the kit's device 
      - capacitance at code 31 over code 0, at least 1.654
    * - resistors
      - 1
-     - 2,623
-     - 42 units of w = 1.41 um and two end dummies in one row, the p half interleaved so that every resistor's centroid falls on the middle of the half, the n half mirrored
-     - Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55% (not met)
+     - 12,824
+     - 42 units of w = 5.73 um and two end dummies in one row, the p half interleaved so that every resistor's centroid falls on the middle of the half, the n half mirrored
+     - Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55%
    * - bias
      - 1
      - 1,257
      - NMOS and PMOS mirrors each in one common-centroid row of split halves with end dummies
      - each output against twice iref, within 5%
 
-Each resistor is a chain of units of about 1.5 kOhm (R1 five of l = 5.31 um, Rq four of 5.33 um, R2 and R3 six of 4.95 um), and each value counts the contact heads of all its units. At tt the extracted block reads 7504.1, 6021.7, 8507.5 and 8507.5 Ohm against 7510, 6020, 8510 and 8510 Ohm.
+Each resistor is a chain of units of about 1.5 kOhm (R1 five of l = 25.24 um, Rq four of 25.29 um, R2 and R3 six of 23.76 um), and each value counts the contact heads of all its units. At tt the extracted block reads 7512.0, 6020.9, 8511.4 and 8511.4 Ohm against 7510, 6020, 8510 and 8510 Ohm. The units are 5.73 um wide because the kit's mismatch of the contact heads at 1.41 um gave ratio errors of up to 1.47% (design review L3). Over the ten samples the worst ratio error is 0.25% (``signoff/resistors.toml``).
 
 The bank's array, top row first (D dummy, d the inner dummy, digits the bit):
 
@@ -628,4 +628,4 @@ The switch well's junction is left to Magic's extraction, which gives about 104 
 Reproduction
 ------------
 
-The drift sweep runs with ``make datasheet`` (about 8 minutes on three cores, with the amp alone drawn), the model sweep with ``make datasheet SWEEPS=model`` (about 10 minutes on three cores with every leaf drawn, both while the crossing runs shared the machine), and the plots with ``make datasheet-plots``, which draws from the committed data alone. The sweeps are not part of CI.
+The drift sweep runs with ``make datasheet`` (about 13 minutes on two cores), the model sweep with ``make datasheet SWEEPS=model`` (about 11 minutes on two cores, both with every leaf drawn and while the crossing runs shared the machine), and the plots with ``make datasheet-plots``, which draws from the committed data alone. The sweeps are not part of CI.

@@ -196,7 +196,7 @@ The second attempt keeps the row of 21 units a half, with its order and dummies,
 Output noise after widening the resistors
 -----------------------------------------
 
-The units of w = 5.73 um lifted the output noise at ss, 85 C from 99.89 to 100.14 uVrms (``noise`` bench, every leaf extracted), over the 100 uVrms stretch row. The model, which carries the resistors' values but not their capacitance to the substrate, rose only from 99.85 to 99.91 uVrms. A unit of w = 5.73 um carries about 15.7 fF to the substrate against 1.0 fF at w = 1.41 um, and the part of it that sits on the summing nodes raises the noise gain of OTA1's input noise. The resistors' larger share of body also gives them a larger temperature coefficient, so they stand higher at 85 C. Lowering Rq by 1% to cut the peaking left the noise at 100.15 uVrms and lowered the corner by 0.9%, so it was dropped.
+The units of w = 5.73 um lifted the output noise at ss, 85 C from 99.89 to 100.14 uVrms (``noise`` bench, every leaf extracted), over the 100 uVrms stretch row. The model, which carries the resistors' values but not their capacitance to the substrate, rose only from 99.85 to 99.91 uVrms. A unit of w = 5.73 um carries about 15.7 fF to the substrate against 1.0 fF at w = 1.41 um, and the part of it that sits on the summing nodes raises the noise gain of OTA1's input noise. Lowering Rq by 1% to cut the peaking left the noise at 100.15 uVrms and lowered the corner by 0.9%, so it was dropped.
 
 Fix: the node-A sink resistors xr61 and xr62 went from l = 3.3 to 4.3 um (1.04 to 1.27 kOhm), with the 25 units of the sink bias chain alike. The resistor then sets more of the sink's noise current, and the noise at ss, 85 C is 99.17 uVrms. The sink keeps 0.46 V of VDS against 0.07 V of VDSAT at ss, -40 C, 1.62 V, and the PMOS cascode of the sink bias keeps 0.19 V against 0.06 V (schematic operating point). The margins and the corner moved by 0.1 degrees and 0.01% or less on the schematic.
 

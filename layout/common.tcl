@@ -134,3 +134,20 @@ proc joints {net x0 y0 x1 y1} {
     }
     return $count
 }
+
+# cuts and pads between two metals at a point, sizes in internal units; an m3 pad
+# between two cuts is widened to the minimum area
+set stack_cut {1 26 2 28 3 32 4 118}
+set stack_pad {1 32 2 40 3 40 4 120 5 160}
+proc lift {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        set c [dict get $::stack_cut $m]
+        paint_box via$m [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    }
+    for {set m $from} {$m <= $to} {incr m} {
+        set p [dict get $::stack_pad $m]
+        if {$m == 4 && $to == 4} {set p 40}
+        if {$m == 3 && $from < 3 && $to > 3} {set p 50}
+        paint_box metal$m [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    }
+}
