@@ -50,6 +50,52 @@ Pins
      - 1.62 to 1.98 V
      -
 
+The macro is 508 by 607.45 um. Positions are in the layout's coordinates, x from -254 to 254 um and y from -14 to 593.45 um. Every pin is a metal5 strip that ends on the macro's edge, as in ``build/lef/filter.lef``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Centre on the edge (um)
+     - Width (um)
+   * - inp
+     - west
+     - -254, 308.5
+     - 1.6
+   * - inn
+     - east
+     - 254, 308.5
+     - 1.6
+   * - outn
+     - west
+     - -254, 529.45
+     - 1.6
+   * - outp
+     - east
+     - 254, 529.45
+     - 1.6
+   * - d4, d3, d2, d1, d0
+     - west
+     - -254, 275.725 to 288.525 in steps of 3.2
+     - 1.6
+   * - vcm
+     - east
+     - 254, 259.725
+     - 1.6
+   * - iref
+     - east
+     - 254, 298.725
+     - 1.6
+   * - vdd
+     - north
+     - 0, 593.45, a strap along the whole edge
+     - 4.0
+   * - vss
+     - south
+     - 0, -14, a strap along the whole edge
+     - 4.0
+
 Operating conditions
 --------------------
 
@@ -563,7 +609,7 @@ The zero lies in the right half plane at every corner of the filter sign-off (24
 Layout
 ------
 
-Every leaf of the filter is drawn by its own Magic script from the kit's device generators and signed off alone, with KLayout's and Magic's DRC, netgen's LVS and one row on the block. The levels above the leaves (``network``, ``filter``) are not drawn yet, so the wiring between the leaves is not in any figure. Areas are signoff's ``CELL.area_um2``, the bounding box of the GDS that ``make layout`` builds.
+Every leaf of the filter is drawn by its own Magic script from the kit's device generators and signed off alone, with KLayout's and Magic's DRC, netgen's LVS and one row on the block. ``layout/filter.tcl`` places the leaves and wires the macro, which ``signoff/macro.toml`` checks whole (DRC, LVS against the schematic hierarchy, and its LEF abstract) and simulates extracted flat. Areas are signoff's ``CELL.area_um2``, the bounding box of the GDS that ``make layout`` builds. The macro covers 308,585 um2.
 
 .. list-table::
    :header-rows: 1
@@ -608,6 +654,12 @@ The bank's array, top row first (D dummy, d the inner dummy, digits the bit):
     D D D D D D D D D D
 
 The switch well's junction is left to Magic's extraction, which gives about 104 fF from sum to vdd in each bank, about a third of the kit's diode for this well (design review L2).
+
+The macro stacks A1, its two banks, the resistor row, the other two banks and A2 from bottom to top, and the second loop is the first turned 180 degrees about the middle of the resistor row, so both loops see the same wiring. The two halves of each differential net run mirrored about the vertical centre line, and the summing nodes reach the banks' fixed plates on metal5 near that line, away from the outputs. The code lines come in on the west edge, cross the resistor row on metal5 and run down metal4 trunks on both sides to the four banks. The supplies are metal4 rails 4 um wide on both sides, joined by metal5 straps along the top and bottom edges, and every leaf reaches them on metal5. The bias tree sits east of the resistor row. Magic's antenna check with the kit's rules (``make antenna``) finds no violation on any net. The drawn top adds about 38 to 42 fF to each summing node, 75 to 80 fF to each output of A1 and 99 fF to each output of A2 (``signoff extract signoff/macro.toml filter`` less the leaves' own extractions).
+
+.. image:: filter_layout.png
+   :alt: layout of the macro with its pins
+   :width: 480px
 
 .. image:: amp_layout.png
    :alt: layout of the amp

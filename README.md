@@ -57,18 +57,23 @@ The resistors' ratio row is open: over ten mismatch samples the worst ratio erro
 
 ## Layout
 
-Every leaf is drawn by a short Magic script from the kit's device generators and signed off alone in a configuration of kind analog, with KLayout's and Magic's DRC, netgen's LVS and one row on the block. `make layout` builds the four GDS files, and every row of `signoff/filter.toml` simulates their extractions (capacitance only). The levels above the leaves (`network`, `filter`) are not drawn yet.
+Every leaf is drawn by a short Magic script from the kit's device generators and signed off alone in a configuration of kind analog, with KLayout's and Magic's DRC, netgen's LVS and one row on the block. `layout/filter.tcl` places the drawn leaves and wires them into the macro `filter`, which `signoff/macro.toml` extracts flat and matches against the schematic hierarchy. `make layout` builds the four leaves, the macro and its LEF abstract. Every row of `signoff/filter.toml` simulates the leaves' extractions (capacitance only), and the rows of `signoff/macro.toml` simulate the whole macro extracted flat.
 
-| Leaf | Script | Configuration | Area | Its own row |
+| Block | Script | Configuration | Area | Its own rows |
 |---|---|---|---|---|
 | amp | layout/amp.tcl | signoff/amp.toml | 44,355 µm² | phase margin closing an integrator, at least 55 deg (locked) |
 | capbank | layout/capbank.tcl | signoff/capbank.toml | 21,612 µm² | capacitance at code 31 over code 0, at least 1.654 |
 | resistors | layout/resistors.tcl | signoff/resistors.toml | 12,824 µm² | worst of Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55% |
 | bias | layout/bias.tcl | signoff/bias.toml | 1,257 µm² | each output current against twice iref, within 5% |
+| filter (macro) | layout/filter.tcl | signoff/macro.toml | 308,585 µm² (508 × 607.45 µm) | corner, trimmed corner, trim codes, peaking, passband gain, common-mode error and noise on the flat extraction |
 
 The amp's extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The bank's extraction puts about 104 fF from `sum` to `vdd`, the switch well's junction, which Magic reads about three times lower than the kit's diode model gives. The bank's fixed plates are 21.33 µm so that its extraction holds the schematic's capacitance at code 12. The resistor units are 5.73 µm wide, because at 1.41 µm the kit's mismatch of the contact heads gave ratio errors of up to 1.47% against 0.55% (Design review, L3).
 
-![amp layout](doc/amp_layout.png)
+The macro stacks A1, its two banks, the resistor row, the second pair of banks and A2 from bottom to top. The second loop is the first turned 180 degrees about the middle of the resistor row, so both loops see the same wiring, and the bias tree sits east of the row. The two halves of each differential net run mirrored about the vertical centre line. The supplies are metal4 rails on both sides joined by metal5 straps along the top and bottom edges. The code lines come in on the west edge, cross the resistor row on metal5 and run down metal4 trunks on both sides to the four banks. Every pin is on metal5 at the edge (datasheet, Pins). Magic's antenna check (`make antenna`, run by `.ci/run`) finds no violation. Magic's LEF leaves the metal5 via pads next to each pin under neither a pin nor an obstruction, so `layout/lef_pins.py` adds each such piece to the pin that it touches.
+
+The top adds about 38 to 42 fF to each summing node, 75 to 80 fF to each output of A1, 99 fF to each output of A2 and 105 to 156 fF to `vcm`, `ib1` and `ib2` (`signoff extract signoff/macro.toml filter`, less the leaves' own extractions). LVS refuses ideal capacitors in the schematic that the macro is matched against, so these loads are not in `spice/network.spice` or `spice/filter.spice`. `spice/wiring.spice` holds them, and the loop bench, which rebuilds the top to cut the amps' outputs and cannot run on the flat macro, adds them. Every other figure of the top's wiring comes from `signoff/macro.toml`.
+
+![macro layout](doc/filter_layout.png)
 
 ## Verification
 
@@ -76,8 +81,8 @@ The benches are plain ngspice decks in `benches/`, except the trim search, which
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| response | ac | `fc_mhz`, the -3 dB corner relative to 100 kHz |
-| loop | ac, double injection | `ota1_pm_deg`, `ota2_pm_deg`, `ota1_cm_pm_deg`, `ota2_cm_pm_deg`, with crossovers and gain margins |
+| response | ac | `fc_mhz`, the -3 dB corner relative to 100 kHz, and `peaking_db`, the largest gain above it |
+| loop | ac, double injection, with the top's wire loads of `spice/wiring.spice` | `ota1_pm_deg`, `ota2_pm_deg`, `ota1_cm_pm_deg`, `ota2_cm_pm_deg`, with crossovers and gain margins |
 | tone | tran, 100 kHz | `gain_db` from the source EMF, `cm_error_mv` of both amps |
 | hd3 | tran, 500 kHz, 1 ns grid | `hd3_dbc` over four whole periods |
 | noise | .noise | `out_uvrms`, differential, 10 kHz to 2 MHz |
@@ -115,7 +120,7 @@ make test      # tests of the trim procedure (creates build/venv with numpy and 
 make signoff   # builds the layouts, then signoff run on every configuration in signoff/
 ```
 
-The filter's rows run on the drawn leaves, which `make layout` builds from their scripts into `build/layout/`. `.ci/run` runs the tests, builds the layouts, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (leaves extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 32 minutes on 5 cores with every leaf extracted, beside a model sweep). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 8 minutes on 3 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 10 minutes on 3 cores with every leaf extracted), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn leaves and the macro's rows on the whole macro, which `make layout` builds from their scripts into `build/layout/`, with the LEF abstract in `build/lef/`. `.ci/run` runs the tests, builds the layouts, runs the antenna check, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`, with `signoff/filter.toml` and `signoff/macro.toml` side by side. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (leaves extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 36 minutes on 4 cores with every leaf extracted, beside the datasheet sweeps). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 13 minutes on 2 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 11 minutes on 2 cores, both with every leaf extracted and beside the crossing runs), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
@@ -123,8 +128,8 @@ The filter's rows run on the drawn leaves, which `make layout` builds from their
 |---|---|
 | ngspice 45 | every bench |
 | sky130A PDK under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the combined models, and Magic's device generators |
-| Magic 8.3 | draws every leaf from `layout/amp.tcl`, `layout/capbank.tcl`, `layout/resistors.tcl` and `layout/bias.tcl` |
-| KLayout, netgen | DRC and LVS of the drawn blocks, run by signoff; KLayout's Python draws the layout pictures |
+| Magic 8.3 | draws every leaf from `layout/amp.tcl`, `layout/capbank.tcl`, `layout/resistors.tcl` and `layout/bias.tcl`, the macro from `layout/filter.tcl`, writes its LEF (`layout/lef.tcl`) and checks its antennas (`layout/antenna.tcl`) |
+| KLayout, netgen | DRC and LVS of the drawn blocks, run by signoff; KLayout's Python draws the layout pictures and completes the LEF's pins (`$PYTHON_EXE`, which has the klayout module) |
 | signoff | the sign-off of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. |
 | Python 3 with numpy, pytest | trim procedure and its tests, installed into `build/venv` from PyPI |
 | matplotlib | datasheet plots, installed into `build/venv` from PyPI by `make datasheet-plots` |
@@ -150,13 +155,16 @@ The filter's rows run on the drawn leaves, which `make layout` builds from their
 | spice/bias.spice | mirror tree from iref, with its end dummies |
 | spice/resistors.spice | the eight integrator resistors as units in series, with two end dummies, typed out by spice/resistors.py |
 | spice/network.spice | the resistors and the four banks of the biquad |
+| spice/wiring.spice | the capacitance that the drawn top adds to the nets between the leaves, for the loop bench |
 | spice/filter.spice | the macro |
 | layout/amp.tcl, capbank.tcl, resistors.tcl, bias.tcl | Magic scripts that draw each leaf from the kit's device generators, with the sizes read from its schematic, and layout/common.tcl, the procedures they share |
+| layout/filter.tcl | Magic script that places the drawn leaves and wires the macro |
+| layout/lef.tcl, lef_pins.py, antenna.tcl | the macro's LEF abstract (`make lef`) and its antenna check (`make antenna`) |
 | layout/amp_png.py | draws the layout pictures in doc/ from the built GDS files (`make layout-png`) |
 | benches/ | ngspice testbenches, one for each figure of the limits, and the crossing runs |
 | trim/ | the production trim procedure and its command bench |
 | model/ | the model of errors and noise and its command bench, and the noise split by device group (`model/split.py`) |
 | datasheet/ | sweeps of the datasheet (`sweep.py`) and its plots (`plots.py`) |
 | tests/ | tests of the trim procedure, of the model and its bench's readers, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the filter and of each drawn leaf, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the filter, of the flat macro and of each drawn leaf, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout pictures, and in doc/data/ the sweep results behind the datasheet |
