@@ -8,7 +8,7 @@ PLOTS ?= drift trim noise responses
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim stepcheck noise-split clean layout lef antenna layout-png crossings crossings-schematic datasheet datasheet-plots
+.PHONY: all venv test signoff sim macro-trim stepcheck noise-split clean layout lef antenna layout-png crossings crossings-schematic datasheet datasheet-plots
 
 all: test signoff
 
@@ -26,8 +26,11 @@ signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/amp.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/bias4.toml
 	signoff run signoff/capbank.toml
 	signoff run signoff/resistors.toml
+	signoff run signoff/resistors_a.toml
+	signoff run signoff/resistors_b.toml
 	signoff run signoff/macro.toml
 
 sim: venv layout
@@ -48,10 +51,15 @@ noise-split: venv
 # drawn blocks from their magic scripts, and pictures of them
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds build/layout/filter.gds build/lef/filter.lef
+layout: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds build/layout/filter.gds build/lef/filter.lef \
+	build/layout/bias4.gds build/layout/resistors_a.gds build/layout/resistors_b.gds
 
 # the macro places the leaves' gds
 build/layout/filter.gds: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds spice/network.spice
+
+# the fourth order's rows and bias tree are drawn by the second order's scripts from their own netlists
+build/layout/resistors_a.gds build/layout/resistors_b.gds: layout/resistors.tcl
+build/layout/bias4.gds: layout/bias.tcl
 
 # magic exits 0 when the script fails, so the gds must be new
 build/layout/%.gds: layout/%.tcl layout/common.tcl spice/%.spice
@@ -81,6 +89,10 @@ antenna: build/layout/filter.gds
 layout-png: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds build/layout/resistors.gds build/layout/filter.gds
 	for cell in amp bias capbank resistors; do $${PYTHON_EXE:-python3} layout/amp_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 	$${PYTHON_EXE:-python3} layout/amp_png.py build/layout/filter.gds doc/filter_layout.png --pins
+
+# trim search on the flat macro at the corners that ci leaves out for time
+macro-trim: venv layout
+	signoff sim signoff/macro.toml trim --corner ss,ff,ss_lowrc,ff_highrc --out build/macro-trim
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: venv layout

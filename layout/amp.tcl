@@ -73,34 +73,6 @@ proc merge_chains {devices} {
     return $devices
 }
 
-# generated cells are written once to read back their shapes
-proc cell_shapes {cell} {
-    writeall force $cell
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set shapes [dict create]
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$layer ne "checkpaint"} {dict lappend shapes $layer [list $x0 $y0 $x1 $y1]}
-        }
-        if {[regexp {^string FIXED_BBOX (.*)$} $line -> bbox]} {dict set shapes fixed $bbox}
-    }
-    return $shapes
-}
-
-proc generate {inst model args} {
-    global dev
-    set cell [magic::gencell_makecell sky130::$model {*}$args]
-    snap internal
-    set dev($inst,cell) $cell
-    set dev($inst,shapes) [cell_shapes $cell]
-    set shapes $dev($inst,shapes)
-    if {![dict exists $shapes fixed]} {dict set dev($inst,shapes) fixed [bounds $shapes]}
-}
-
 # devices of the schematic, split as chosen above
 set schematic [read_schematic [file join $root spice amp.spice]]
 dict for {name params} $schematic {
@@ -134,37 +106,6 @@ dict for {name params} $schematic {
     }
 }
 
-# placement, lower left of the guard ring box
-proc fixed {inst} {
-    global dev
-    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
-    return [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
-                 [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
-}
-
-proc place {inst x y} {
-    global dev
-    lassign [dict get $dev($inst,shapes) fixed] x0 y0
-    set dev($inst,dx) [expr {$x - $x0}]
-    set dev($inst,dy) [expr {$y - $y0}]
-    box values $x $y $x $y
-    getcell $dev($inst,cell)
-    identify $inst
-}
-
-# shapes of a placed device in top coordinates
-proc shapes {inst layer} {
-    global dev
-    set result {}
-    if {![dict exists $dev($inst,shapes) $layer]} {return {}}
-    foreach r [dict get $dev($inst,shapes) $layer] {
-        lassign $r x0 y0 x1 y1
-        lappend result [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
-                             [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
-    }
-    return [lsort -integer -index 0 $result]
-}
-
 # a row symmetric about x = 0: centre devices, then pairs outward
 proc row {base centre pairs} {
     global gap
@@ -194,49 +135,12 @@ proc row {base centre pairs} {
     }
 }
 
-proc row_height {insts} {
-    set h 0
-    foreach inst $insts {set h [expr {max($h, [height $inst])}]}
-    return $h
-}
-
 load amp -force
 box values 0 0 0 0
 
 # drawn shapes by layer and net, checked for spacing to other nets
 array set spacing {m1 28 m2 28 m3 60 m4 60}
 array set drawn {m1 {} m2 {} m3 {} m4 {}}
-
-# strict: pieces of its own net must touch it or keep the spacing too
-proc clash {layer net x0 y0 x1 y1 {strict 0}} {
-    global drawn spacing
-    set s $spacing($layer)
-    foreach item $drawn($layer) {
-        lassign $item other a b c d
-        if {!($x0 < $c + $s && $a < $x1 + $s && $y0 < $d + $s && $b < $y1 + $s)} continue
-        if {$other ne $net} {return $item}
-        if {$strict && !($x0 <= $c && $a <= $x1 && $y0 <= $d && $b <= $y1)} {return $item}
-    }
-    return {}
-}
-
-proc shape {layer net x0 y0 x1 y1 {strict 0}} {
-    global drawn
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    set item [clash $layer $net $x0 $y0 $x1 $y1 $strict]
-    if {$item ne {}} {error "$layer $net \[$x0 $y0 $x1 $y1\] too close to $item"}
-    lappend drawn($layer) [list $net $x0 $y0 $x1 $y1]
-    paint_box $layer $x0 $y0 $x1 $y1
-}
-
-# via stacks centred on a point, dir tells which way the metal below runs
-proc via1 {net x y {dir v}} {
-    if {$dir eq "v"} {set ax 26; set ay 32} else {set ax 32; set ay 26}
-    shape m1 $net [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
-    shape m2 $net [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
 
 set anchors {}
 
@@ -478,11 +382,6 @@ foreach {a b net rolea roleb} {
 set pmos_groups {{xm19a xmr1 xmr2 xmbc2 xmbc3} {xms1 xms2 xm19b}}
 lappend pmos_groups $row(load,members)
 foreach group $pmos_groups {paint_box nwell {*}[union $group]}
-
-proc rail {net x0 x1 base} {
-    shape m1 $net $x0 [expr {$base - $::rail}] $x1 [expr {$base + 23}]
-    return [expr {$base - $::rail / 2}]
-}
 
 # compensation capacitors over the cascodes, two plates a side from the inner edges outward
 set base [expr {$row(load,top) + [dict get $channel load]}]

@@ -1,18 +1,18 @@
+if {![info exists block]} {set block bias}
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout common.tcl]
 set build [file join $root build layout]
-file mkdir [file join $build bias]
-cd [file join $build bias]
+file mkdir [file join $build $block]
+cd [file join $build $block]
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
 
 # layout choices, the sizes come from the schematic
-# each mirror device splits into two halves for a common-centroid row
-set pieces {xm1 2 xm2 2 xm3 2 xm4 2 xm5 2 xm6 2}
+# each mirror device splits into two halves for a common-centroid row, the end dummies stay whole
 set gap 240          ;# between guard rings in a row (1.2 um)
 set rail 200         ;# supply rail under each row (1 um)
 
 # coordinates are in internal units of 5 nm
-# schematic devices
+# schematic devices, and the ports in their order
 proc read_schematic {path} {
     set devices [dict create]
     set file [open $path]
@@ -34,43 +34,17 @@ proc read_schematic {path} {
         }
         dict set devices [lindex $tokens 0] $params
     }
+    if {![regexp -line {^\.subckt\s+\S+\s+(.*)$} $text -> line]} {error "$path has no .subckt line"}
+    set ::ports [regexp -all -inline {\S+} $line]
     return $devices
 }
 
-# generated cells are written once to read back their shapes
-proc cell_shapes {cell} {
-    writeall force $cell
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set shapes [dict create]
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$layer ne "checkpaint"} {dict lappend shapes $layer [list $x0 $y0 $x1 $y1]}
-        }
-        if {[regexp {^string FIXED_BBOX (.*)$} $line -> bbox]} {dict set shapes fixed $bbox}
-    }
-    return $shapes
-}
-
-proc generate {inst model args} {
-    global dev
-    set cell [magic::gencell_makecell sky130::$model {*}$args]
-    snap internal
-    set dev($inst,cell) $cell
-    set dev($inst,shapes) [cell_shapes $cell]
-    set shapes $dev($inst,shapes)
-    if {![dict exists $shapes fixed]} {dict set dev($inst,shapes) fixed [bounds $shapes]}
-}
-
 # devices of the schematic, split as chosen above
-set schematic [read_schematic [file join $root spice bias.spice]]
+set schematic [read_schematic [file join $root spice $block.spice]]
 dict for {name params} $schematic {
     set model [dict get $params model]
     if {![string match *fet* $model]} {error "$name: only mos devices are drawn here"}
-    set count [expr {[dict exists $pieces $name] ? [dict get $pieces $name] : 1}]
+    set count [expr {[string match xmd* $name] ? 1 : 2}]
     set nf [dict get $params nf]
     set l [dict get $params l]
     if {$nf % $count} {error "$name: nf $nf does not split into $count"}
@@ -81,37 +55,6 @@ dict for {name params} $schematic {
     foreach inst $names {
         generate $inst $model w $w l $l nf $nf {*}$options
     }
-}
-
-# placement, lower left of the guard ring box
-proc fixed {inst} {
-    global dev
-    lassign [dict get $dev($inst,shapes) fixed] x0 y0 x1 y1
-    return [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
-                 [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
-}
-
-proc place {inst x y} {
-    global dev
-    lassign [dict get $dev($inst,shapes) fixed] x0 y0
-    set dev($inst,dx) [expr {$x - $x0}]
-    set dev($inst,dy) [expr {$y - $y0}]
-    box values $x $y $x $y
-    getcell $dev($inst,cell)
-    identify $inst
-}
-
-# shapes of a placed device in top coordinates
-proc shapes {inst layer} {
-    global dev
-    set result {}
-    if {![dict exists $dev($inst,shapes) $layer]} {return {}}
-    foreach r [dict get $dev($inst,shapes) $layer] {
-        lassign $r x0 y0 x1 y1
-        lappend result [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
-                             [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
-    }
-    return [lsort -integer -index 0 $result]
 }
 
 # a row symmetric about x = 0: centre devices, then pairs outward
@@ -135,49 +78,12 @@ proc row {base centre pairs} {
     }
 }
 
-proc row_height {insts} {
-    set h 0
-    foreach inst $insts {set h [expr {max($h, [height $inst])}]}
-    return $h
-}
-
-load bias -force
+load $block -force
 box values 0 0 0 0
 
 # drawn shapes by layer and net, checked for spacing to other nets
 array set spacing {m1 28 m2 28 m3 60}
 array set drawn {m1 {} m2 {} m3 {}}
-
-# strict: pieces of its own net must touch it or keep the spacing too
-proc clash {layer net x0 y0 x1 y1 {strict 0}} {
-    global drawn spacing
-    set s $spacing($layer)
-    foreach item $drawn($layer) {
-        lassign $item other a b c d
-        if {!($x0 < $c + $s && $a < $x1 + $s && $y0 < $d + $s && $b < $y1 + $s)} continue
-        if {$other ne $net} {return $item}
-        if {$strict && !($x0 <= $c && $a <= $x1 && $y0 <= $d && $b <= $y1)} {return $item}
-    }
-    return {}
-}
-
-proc shape {layer net x0 y0 x1 y1 {strict 0}} {
-    global drawn
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    set item [clash $layer $net $x0 $y0 $x1 $y1 $strict]
-    if {$item ne {}} {error "$layer $net \[$x0 $y0 $x1 $y1\] too close to $item"}
-    lappend drawn($layer) [list $net $x0 $y0 $x1 $y1]
-    paint_box $layer $x0 $y0 $x1 $y1
-}
-
-# via stacks centred on a point, dir tells which way the metal below runs
-proc via1 {net x y {dir v}} {
-    if {$dir eq "v"} {set ax 26; set ay 32} else {set ax 32; set ay 26}
-    shape m1 $net [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
-    shape m2 $net [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
 
 set anchors {}
 
@@ -255,19 +161,38 @@ proc tie {inst role net} {
     ring_via $net $x1 $dev($inst,$role)
 }
 
-proc rail {net x0 x1 base} {
-    shape m1 $net $x0 [expr {$base - $::rail}] $x1 [expr {$base + 23}]
-    return [expr {$base - $::rail / 2}]
-}
-
 proc gate {inst} {set ::dev($inst,gate)}
 proc band {inst role} {set ::dev($inst,$role)}
 
+# roles from the schematic: in each row a diode, the mirror's outputs in schematic order and the
+# end dummies
+proc node {name index} {lindex [dict get $::schematic $name nodes] $index}
+proc halves {name} {list ${name}a ${name}b}
+foreach kind {nmos pmos} {
+    set outputs($kind) {}
+    set dummies($kind) {}
+}
+dict for {name params} $schematic {
+    set kind [expr {[string match *nfet* [dict get $params model]] ? "nmos" : "pmos"}]
+    if {[string match xmd* $name]} {
+        lappend dummies($kind) $name
+    } elseif {[node $name 0] eq [node $name 1]} {
+        if {[info exists diode($kind)]} {error "$name: the $kind row has a diode already"}
+        set diode($kind) $name
+    } else {
+        lappend outputs($kind) $name
+    }
+}
+set reference [node $diode(nmos) 1]
+set mirror [node $diode(pmos) 1]
+
 # floorplan, bottom to top: the diode halves in the middle, each output's halves mirrored about
-# them, and a dummy finger at each end
-set rows {
-    nmos {{xm1a xm1b} {{xm3a xm3b} {xm2a xm2b} {xmd1 xmd2}}}
-    pmos {{xm4a xm4b} {{xm6a xm6b} {xm5a xm5b} {xmd3 xmd4}}}
+# them, the first output outermost, and a dummy finger at each end
+foreach kind {nmos pmos} {
+    set pairs {}
+    foreach output [lreverse $outputs($kind)] {lappend pairs [halves $output]}
+    lappend pairs $dummies($kind)
+    dict set rows $kind [list [halves $diode($kind)] $pairs]
 }
 # the channel over the nmos row holds two tracks and the vdd rail of the pmos row
 set channel {nmos 760 pmos 400}
@@ -283,43 +208,56 @@ foreach {name spec} $rows {
     set base [expr {$row($name,top) + [dict get $channel $name]}]
 }
 
-# terminals: gate, even strips, odd strips
-foreach inst {xm1a xm1b} {mos $inst iref vss iref}
-foreach inst {xm2a xm2b xm3a xm3b} {mos $inst iref vss pgate}
-foreach inst {xm4a xm4b} {mos $inst pgate vdd pgate}
-foreach inst {xm5a xm5b} {mos $inst pgate vdd ib1}
-foreach inst {xm6a xm6b} {mos $inst pgate vdd ib2}
-foreach inst {xmd1 xmd2} {mos $inst vss vss vss}
-foreach inst {xmd3 xmd4} {mos $inst vdd vdd vdd}
+# terminals: gate, even strips on the source, odd strips on the drain
+dict for {name params} $schematic {
+    set insts [expr {[string match xmd* $name] ? [list $name] : [halves $name]}]
+    foreach inst $insts {mos $inst [node $name 1] [node $name 2] [node $name 0]}
+}
 foreach name {nmos pmos} net {vss vdd} {
     foreach inst $row($name,members) {tie $inst even $net}
 }
-foreach inst {xmd1 xmd2 xmd3 xmd4} net {vss vss vdd vdd} {
+foreach inst [concat $dummies(nmos) $dummies(pmos)] {
+    set net [node $inst 2]
     tie $inst odd $net
     column $net [xat $inst 0.5] [band $inst odd] [gate $inst]
 }
 
 # nmos row: gates and the reference drains on iref, the output drains on pgate
-foreach inst {xm1a xm1b} {column iref [xat $inst 0.3] [band $inst odd] [y nmos 0]}
-foreach inst {xm2a xm2b xm3a xm3b} {
-    column iref [xat $inst 0.3] [gate $inst] [y nmos 0]
-    column pgate [xat $inst 0.7] [band $inst odd] [y nmos 1]
+foreach inst [halves $diode(nmos)] {column $reference [xat $inst 0.3] [band $inst odd] [y nmos 0]}
+foreach output $outputs(nmos) {
+    foreach inst [halves $output] {
+        column $reference [xat $inst 0.3] [gate $inst] [y nmos 0]
+        column [node $output 0] [xat $inst 0.7] [band $inst odd] [y nmos 1]
+    }
 }
 
 # pmos row: gates and the diode drains on pgate, one track for each output
-foreach inst {xm4a xm4b} {column pgate [xat $inst 0.3] [band $inst odd] [y pmos 0]}
-foreach inst {xm5a xm5b xm6a xm6b} {column pgate [xat $inst 0.3] [gate $inst] [y pmos 0]}
-foreach inst {xm5a xm5b} {column ib1 [xat $inst 0.7] [band $inst odd] [y pmos 1]}
-foreach inst {xm6a xm6b} {column ib2 [xat $inst 0.7] [band $inst odd] [y pmos 2]}
+foreach inst [halves $diode(pmos)] {column $mirror [xat $inst 0.3] [band $inst odd] [y pmos 0]}
+foreach output $outputs(pmos) {
+    foreach inst [halves $output] {column $mirror [xat $inst 0.3] [gate $inst] [y pmos 0]}
+}
+set k 0
+foreach output $outputs(pmos) {
+    incr k
+    foreach inst [halves $output] {column [node $output 0] [xat $inst 0.7] [band $inst odd] [y pmos $k]}
+}
 
 # pgate rises from the nmos channel through the gap between the diode halves
-column pgate 0 [y nmos 1] [y pmos 0]
+column $mirror 0 [y nmos 1] [y pmos 0]
 
-reach iref [y nmos 0] [xat xm2a 0.3] [xat xm2b 0.3]
-reach pgate [y nmos 1] [xat xm2a 0.7] [xat xm2b 0.7]
-reach pgate [y pmos 0] [xat xm5a 0.3] [xat xm5b 0.3]
-reach ib1 [y pmos 1] [xat xm5a 0.7] [xat xm5b 0.7]
-reach ib2 [y pmos 2] [xat xm6a 0.7] [xat xm6b 0.7]
+lassign [halves [lindex $outputs(nmos) 0]] west east
+reach $reference [y nmos 0] [xat $west 0.3] [xat $east 0.3]
+reach $mirror [y nmos 1] [xat $west 0.7] [xat $east 0.7]
+lassign [halves [lindex $outputs(pmos) 0]] west east
+reach $mirror [y pmos 0] [xat $west 0.3] [xat $east 0.3]
+set k 0
+foreach output $outputs(pmos) {
+    incr k
+    lassign [halves $output] west east
+    reach [node $output 0] [y pmos $k] [xat $west 0.7] [xat $east 0.7]
+    set ends([node $output 0]) [list [xat $west 0.7] [y pmos $k]]
+}
+set ends($reference) [list [xat [lindex [halves [lindex $outputs(nmos) 0]] 0] 0.3] [y nmos 0]]
 
 # wells and supply rails
 paint_box nwell {*}[union $row(pmos,members)]
@@ -327,14 +265,16 @@ foreach name {nmos pmos} net {vss vdd} {
     lassign [span $row($name,members)] west east
     set rail_y($net) [rail $net $west $east $row($name,base)]
     set rail_x($net) $west
+    set ends($net) [list [expr {$west + 100}] $rail_y($net)]
 }
 
-# ports
-pin iref metal2 1 [xat xm2a 0.3] [y nmos 0]
-pin ib1 metal2 2 [xat xm5a 0.7] [y pmos 1]
-pin ib2 metal2 3 [xat xm6a 0.7] [y pmos 2]
-pin vdd metal1 4 [expr {$rail_x(vdd) + 100}] $rail_y(vdd)
-pin vss metal1 5 [expr {$rail_x(vss) + 100}] $rail_y(vss)
+# ports, in the schematic's order
+set index 0
+foreach port $ports {
+    incr index
+    if {![info exists ends($port)]} {error "port $port has no metal"}
+    pin $port [expr {[info exists rail_y($port)] ? "metal1" : "metal2"}] $index {*}$ends($port)
+}
 
 # every column and track must join two things, or a resize has left a piece dangling
 foreach item $columns {
@@ -347,5 +287,5 @@ foreach item $tracks {
 }
 
 select top cell
-gds write [file join $build bias.gds]
+gds write [file join $build $block.gds]
 quit -noprompt

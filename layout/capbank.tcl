@@ -138,14 +138,6 @@ proc shape {layer net x0 y0 x1 y1} {
     paint_box $layer $x0 $y0 $x1 $y1
 }
 
-# via stacks centred on a point
-proc via1 {net x y {dir v}} {
-    if {$dir eq "v"} {set ax 26; set ay 32} else {set ax 32; set ay 26}
-    shape m1 $net [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
-    shape m2 $net [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-
 proc via2 {net x y} {
     shape m2 $net [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
     shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]

@@ -1,22 +1,18 @@
+if {![info exists block]} {set block resistors}
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout common.tcl]
 set build [file join $root build layout]
-file mkdir [file join $build resistors_cells]
-cd [file join $build resistors_cells]
+file mkdir [file join $build ${block}_cells]
+cd [file join $build ${block}_cells]
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
 
-# p half from the row end to the centre, the n half mirrors it about the centre
-set order {xrq xr2 xr3 xr1 xr3 xr1 xr2 xr3 xr2 xr1 xrq xr3 xr2 xr1 xrq xr2 xrq xr3 xr2 xr3 xr1}
+# the second order's row keeps the order that it was signed off with, which the search below
+# does not reproduce, so that its extraction stays; its centroids are on the middle as well
+set kept {resistors {xrq xr2 xr3 xr1 xr3 xr1 xr2 xr3 xr2 xr1 xrq xr3 xr2 xr1 xrq xr2 xrq xr3 xr2 xr3 xr1}}
+set end xrq          ;# the row ends next to an rq unit, which the dummies copy
 set ring_gap 60      ;# between guard rings, over the 0.27 um tap spacing (0.3 um)
 set clearance 200    ;# from the rings to the first track (1 um)
 set pitch 120        ;# between tracks (0.6 um)
-
-# track of each net in its channel, counted out from the row. Links of one resistor in one
-# channel never overlap, so they share a track; the port nets follow.
-array set lane {
-    bottom,xr1 0 bottom,xrq 1 bottom,xr2 2 bottom,xr3 3 bottom,s1 4 bottom,o1 5 bottom,s2 6 bottom,out 7
-    top,xr1 0 top,xrq 1 top,xr2 2 top,xr3 3 top,in 4
-}
 set ports {inp inn s1p s1n o1p o1n s2p s2n outp outn vss}
 
 # coordinates are in internal units of 5 nm
@@ -42,24 +38,6 @@ proc read_schematic {path} {
         }
     }
     if {[llength $dummies] != 2} {error "the row needs two dummies, the schematic has [llength $dummies]"}
-}
-
-# generated cells are written once to read back their shapes
-proc cell_shapes {cell} {
-    writeall force $cell
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set shapes [dict create]
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$layer ne "checkpaint"} {dict lappend shapes $layer [list $x0 $y0 $x1 $y1]}
-        }
-        if {[regexp {^string FIXED_BBOX (.*)$} $line -> bbox]} {dict set shapes fixed $bbox}
-    }
-    return $shapes
 }
 
 # one generated cell for each unit length
@@ -104,12 +82,148 @@ proc mcon {x y} {
     paint_box mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
 }
 
-read_schematic [file join $root spice resistors.spice]
+# p half from the row end to the centre: every resistor's centroid on the middle of the half, as
+# near as its count allows, no two units of one resistor side by side, and of those orders the
+# one whose resistors have the most nearly equal second moments, so a bowed gradient cancels too
+proc feasible {slot} {
+    global search
+    set n $search(n)
+    foreach name $search(names) {
+        set r $search(left,$name)
+        set s $search(sum,$name)
+        set least [expr {$s + $r * $slot + $r * ($r - 1) / 2}]
+        set most [expr {$s + $r * ($n - 1) - $r * ($r - 1) / 2}]
+        if {$least > $search(high,$name) || $most < $search(low,$name)} {return 0}
+    }
+    return 1
+}
+
+proc fill {slot previous} {
+    global search
+    if {$slot == $search(n)} {
+        set moments {}
+        foreach name $search(names) {lappend moments [expr {double($search(moment,$name)) / $search(count,$name)}]}
+        set spread [expr {[tcl::mathfunc::max {*}$moments] - [tcl::mathfunc::min {*}$moments]}]
+        if {$spread < $search(best) - 1e-9} {
+            set search(best) $spread
+            set search(order) $search(slots)
+        }
+        return
+    }
+    set offset [expr {2 * $slot + 1 - $search(n)}]
+    foreach name $search(names) {
+        if {$search(left,$name) == 0 || $name eq $previous} continue
+        if {$slot == 0 && $name ne $search(end)} continue
+        incr search(left,$name) -1
+        incr search(sum,$name) $slot
+        incr search(moment,$name) [expr {$offset * $offset}]
+        lappend search(slots) $name
+        if {[feasible [expr {$slot + 1}]]} {fill [expr {$slot + 1}] $name}
+        set search(slots) [lrange $search(slots) 0 end-1]
+        incr search(moment,$name) [expr {-$offset * $offset}]
+        incr search(sum,$name) -$slot
+        incr search(left,$name)
+    }
+}
+
+# sums of slots are doubled so that a half of odd length stays in integers
+proc interleave {counts end} {
+    global search
+    array unset search
+    set search(names) [dict keys $counts]
+    set search(n) [tcl::mathop::+ {*}[dict values $counts]]
+    set search(end) $end
+    set search(best) 1e9
+    set search(slots) {}
+    dict for {name count} $counts {
+        set search(count,$name) $count
+        set search(left,$name) $count
+        set search(sum,$name) 0
+        set search(moment,$name) 0
+        set search(low,$name) [expr {$count * ($search(n) - 1) / 2}]
+        set search(high,$name) [expr {($count * ($search(n) - 1) + 1) / 2}]
+    }
+    fill 0 {}
+    if {![info exists search(order)]} {error "no order puts every centroid on the middle of the half"}
+    return $search(order)
+}
+
+read_schematic [file join $root spice $block.spice]
 dict for {name units} $chains {
     dict for {index unit} $units {unit_cell [lindex $unit 2]}
 }
 foreach l $dummies {unit_cell $l}
-load resistors -force
+set beside [lindex [dict get $chains ${end}p 0] 2]
+foreach l $dummies {
+    if {$l ne $beside} {error "a dummy of l = $l differs from the $end unit beside it, l = $beside"}
+}
+
+# units of each resistor in a half, in schematic order
+set counts [dict create]
+dict for {name units} $chains {
+    if {[string index $name end] eq "p"} {dict set counts [string range $name 0 end-1] [dict size $units]}
+}
+if {[dict exists $kept $block]} {
+    set order [dict get $kept $block]
+} else {
+    set order [interleave $counts $end]
+}
+set total [llength $order]
+dict for {base count} $counts {
+    set sum 0
+    for {set i 0} {$i < $total} {incr i} {
+        if {[lindex $order $i] eq $base} {incr sum $i}
+    }
+    if {abs(2 * $sum - $count * ($total - 1)) > 1} {error "$base has its centroid off the middle of the half"}
+}
+puts "$block order: $order"
+
+# each chain enters from the bottom channel unless that puts a port net on both sides of the row,
+# and its links then alternate between the channels
+set sides [dict create]
+dict for {name units} $chains {
+    set count [dict size $units]
+    set first [string range [lindex [dict get $units [expr {$count - 1}]] 1] 0 end-1]
+    set last [string range [lindex [dict get $units 0] 0] 0 end-1]
+    set found 0
+    foreach flip {0 1} {
+        set in [expr {$flip ? "top" : "bottom"}]
+        set out [expr {($count + $flip) % 2 ? "top" : "bottom"}]
+        if {[dict exists $sides $first] && [dict get $sides $first] ne $in} continue
+        if {[dict exists $sides $last] && [dict get $sides $last] ne $out} continue
+        set found 1
+        break
+    }
+    if {!$found} {error "$name puts a port net on both sides of the row"}
+    dict set sides $first $in
+    dict set sides $last $out
+    dict set flips $name $flip
+}
+
+# track of each net in its channel, counted out from the row: the links of each resistor, which
+# never overlap in one channel, then the port nets
+foreach channel {bottom top} {
+    set index 0
+    dict for {base count} $counts {
+        set flip [dict get $flips ${base}p]
+        for {set m 0} {$m < $count - 1} {incr m} {
+            if {(($m + $flip) % 2 == 0) == ($channel eq "top")} {
+                set lane($channel,$base) $index
+                incr index
+                break
+            }
+        }
+    }
+    foreach net $ports {
+        set key [string range $net 0 end-1]
+        if {[dict exists $sides $key] && [dict get $sides $key] eq $channel && ![info exists lane($channel,$key)]} {
+            set lane($channel,$key) $index
+            incr index
+        }
+    }
+}
+
+load $block -force
 box values 0 0 0 0
 
 # row slots, west to east: dummy, p half, mirrored n half, dummy
@@ -209,23 +323,24 @@ proc strap {net point channel key} {
 dict for {name units} $chains {
     set count [dict size $units]
     set base [string range $name 0 end-1]
+    set flip [dict get $flips $name]
     set first [lindex [dict get $units [expr {$count - 1}]] 1]
     set last [lindex [dict get $units 0] 0]
     for {set m 0} {$m < $count} {incr m} {
         lassign [dict get $heads $name $m] low high
-        set entry [expr {$m % 2 == 0 ? $low : $high}]
-        set exit [expr {$m % 2 == 0 ? $high : $low}]
-        set channel [expr {$m % 2 == 0 ? "top" : "bottom"}]
+        set up [expr {($m + $flip) % 2 == 0}]
+        set entry [expr {$up ? $low : $high}]
+        set exit [expr {$up ? $high : $low}]
+        set channel [expr {$up ? "top" : "bottom"}]
         if {$m == 0} {
-            strap $first $entry bottom [string range $first 0 end-1]
+            strap $first $entry [expr {$up ? "bottom" : "top"}] [string range $first 0 end-1]
         }
         if {$m == $count - 1} {
-            set side [expr {$m % 2 == 0 ? "top" : "bottom"}]
-            strap $last $exit $side [string range $last 0 end-1]
+            strap $last $exit $channel [string range $last 0 end-1]
         } else {
             strap $name.$m $exit $channel $base
             lassign [dict get $heads $name [expr {$m + 1}]] low high
-            strap $name.$m [expr {$m % 2 == 0 ? $high : $low}] $channel $base
+            strap $name.$m [expr {$up ? $high : $low}] $channel $base
         }
     }
 }
@@ -234,6 +349,9 @@ dict for {name units} $chains {
 set mid [expr {($west + $east) / 2}]
 dict for {net points} $reach {
     set y [lindex [lindex $points 0] 0]
+    foreach point $points {
+        if {[lindex $point 0] != $y} {error "$net reaches tracks on both sides of the row"}
+    }
     set xs {}
     foreach point $points {lappend xs [lindex $point 1]}
     set x0 [tcl::mathfunc::min {*}$xs]
@@ -269,5 +387,5 @@ foreach net $ports {
 }
 
 select top cell
-gds write [file join $build resistors.gds]
+gds write [file join $build $block.gds]
 quit -noprompt

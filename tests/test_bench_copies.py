@@ -73,3 +73,23 @@ def test_integrator_capacitor_follows_the_bank():
     assert float(unit) == bank.UNIT_SIDE
     lengths = re.findall(r"^xcf[pn] .*w=\{wide\} l=(\S+)", deck, re.M)
     assert lengths and all(float(length) == bank.FIXED_SIDE for length in lengths)
+
+
+def instances(text):
+    lines = (line.split() for line in text.splitlines())
+    return {fields[0]: fields[1:] for fields in lines if fields and fields[0].startswith("x")}
+
+
+def test_fourth_order_loop_bench_rebuilds_the_top():
+    source = (ROOT / "spice/filter4.spice").read_text()
+    body = re.search(r"^\.subckt filter4 .*?\n(.*?)^\.ends", source, re.M | re.S)
+    assert body, "no filter4 in spice/filter4.spice"
+    top = {name: ["0" if node == "vss" else node for node in nodes] for name, nodes in instances(body.group(1)).items()}
+    deck = instances((ROOT / "benches/loop4.sp").read_text())
+    assert set(deck) == set(top)
+
+    # the deck cuts each amp's outputs from its sense pins, which stay on the filter's nets
+    for name, nodes in deck.items():
+        if nodes[-1] == "amp":
+            nodes = nodes[:2] + nodes[4:6] + nodes[4:]
+        assert nodes == top[name], f"{name} in the loop bench differs from spice/filter4.spice"

@@ -1,13 +1,14 @@
+import argparse
 import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from trim.search import CORNER_HZ, PASSBAND_HZ, search
+from trim.search import CODES, CORNER_HZ, DESIGN_CODE, ORDER, PASSBAND_HZ, search
 from trim.tone import EMF_PEAK, CaptureError, check_common_mode, common_mode_errors, load_capture, measure_gain, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,12 +16,34 @@ VCM = 0.9
 CODE_DELAY = 100e-9
 EDGE = 1e-9
 RUN_TIMEOUT = 600
-PAIRS = [("outp", "outn"), ("xdut.o1p", "xdut.o1n")]
+OUTPUTS = ("outp", "outn")
+PAIRS = [OUTPUTS, ("xdut.o1p", "xdut.o1n")]
 LEVELS = [ROOT / "spice/network.spice", ROOT / "spice/filter.spice"]
+TOP = "filter"
+ORDERS = (2, 4)
+
+# each top with the levels above the leaves that the bench brings when the netlist lacks them
+TOPS = {
+    "filter": LEVELS,
+    "filter4": [ROOT / "spice/wiring.spice", ROOT / "spice/filter4.spice"],
+}
+NET = re.compile(r"^[a-z_][a-z0-9_.]*$", re.I)
 
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclass
+class Setup:
+    order: int = ORDER
+    design_code: int = DESIGN_CODE
+    top: str = TOP
+    pairs: list = field(default_factory=lambda: list(PAIRS))
+
+    @property
+    def nets(self):
+        return [name for pair in self.pairs for name in pair]
 
 
 @dataclass
@@ -69,10 +92,10 @@ def subcircuits(path):
 
 
 # the flat macro brings its own filter, the leaves need the levels above them
-def levels(netlist_path):
+def levels(netlist_path, paths=LEVELS):
     given = {name.lower() for name in subcircuits(netlist_path)}
     wanted = []
-    for path in LEVELS:
+    for path in paths:
         names = {name.lower() for name in subcircuits(path)}
         if not names:
             raise BenchError(f"{path} defines no subcircuit")
@@ -84,13 +107,20 @@ def levels(netlist_path):
     return wanted
 
 
-def netlist(env, code, code_sources):
-    includes = [Path(env[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
-    includes += levels(includes[1])
-    lines = [f".include {path}" for path in includes]
+def includes(env, top=TOP):
+    paths = [Path(env[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    paths += levels(paths[1], TOPS[top])
+    defined = {name.lower() for path in paths[1:] for name in subcircuits(path)}
+    if top.lower() not in defined:
+        raise BenchError(f"top cell {top} is defined in none of {', '.join(str(path) for path in paths[1:])}")
+    return paths
+
+
+def netlist(env, code, code_sources, top=TOP):
+    lines = [f".include {path}" for path in includes(env, top)]
     lines += [
         "",
-        "xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter",
+        f"xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 {top}",
         "vsupply vdd 0 {vdd}",
         f"vcommon vcmsource 0 {VCM}",
         "rcommon vcmsource vcm 1k",
@@ -108,7 +138,7 @@ def netlist(env, code, code_sources):
     return lines
 
 
-def tone_deck(env, code, tone, capture):
+def tone_deck(env, code, tone, capture, setup):
     stop = tone.settle + tone.periods / tone.frequency
 
     # the code is applied after power-up with real edges, so the filter also settles from a code change
@@ -117,30 +147,31 @@ def tone_deck(env, code, tone, capture):
         return f"vd{bit} sd{bit} 0 pwl(0 0 {CODE_DELAY:g} 0 {CODE_DELAY + EDGE:g} {volts})"
 
     lines = [f"* trim tone, code {code}, {tone.frequency / 1e3:g} kHz"]
-    lines += netlist(env, code, code_source)
+    lines += netlist(env, code, code_source, setup.top)
+    saved = " ".join(f"v({name})" for name in setup.nets)
     lines += [
         f"vsourcep srcp 0 sin({VCM} {EMF_PEAK / 2} {tone.frequency:g} 0 0 0)",
         f"vsourcen srcn 0 sin({VCM} {-EMF_PEAK / 2} {tone.frequency:g} 0 0 0)",
         "",
-        ".save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)",
+        f".save {saved}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {tone.max_step:g} {stop:g} 0 {tone.max_step:g}",
-        f"wrdata {capture} v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)",
+        f"wrdata {capture} {saved}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def ac_deck(env, code, operating, response):
+def ac_deck(env, code, operating, response, setup):
     def code_source(bit, level):
         return f"vd{bit} sd{bit} 0 {'{vdd}' if level else '0'}"
 
     lines = [f"* trim corner, code {code}"]
-    lines += netlist(env, code, code_source)
+    lines += netlist(env, code, code_source, setup.top)
     lines += [
         f"vsourcep srcp 0 dc {VCM} ac {EMF_PEAK / 2}",
         f"vsourcen srcn 0 dc {VCM} ac {EMF_PEAK / 2} 180",
@@ -150,7 +181,7 @@ def ac_deck(env, code, operating, response):
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        f"wrdata {operating} v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)",
+        f"wrdata {operating} {' '.join(f'v({name})' for name in setup.nets)}",
         "ac dec 200 10k 20meg",
         "let vout = v(outp) - v(outn)",
         f"wrdata {response} vout",
@@ -192,15 +223,15 @@ def run(workdir, name, deck, outputs):
             raise BenchError(f"{name}: ngspice wrote no {output}, see {log_path}")
 
 
-def measure_tone(env, workdir, code, frequency, log):
+def measure_tone(env, workdir, code, frequency, log, setup):
     tone = TONES[frequency]
     name = f"tone_{int(frequency / 1e3)}k_code{code}"
     capture = f"{name}.txt"
-    run(workdir, name, tone_deck(env, code, tone, capture), [capture])
+    run(workdir, name, tone_deck(env, code, tone, capture, setup), [capture])
 
     # the filter has a second dc state with its outputs near 0 V
     names, data = read_table(workdir / capture)
-    errors = common_mode_errors(names, data, PAIRS, tone.settle - 0.5 / frequency, tone.settle, VCM)
+    errors = common_mode_errors(names, data, setup.pairs, tone.settle - 0.5 / frequency, tone.settle, VCM)
     check_common_mode(errors)
 
     gain = measure_gain(load_capture(workdir / capture), frequency, tone.settle, tone.periods, env["vdd"])
@@ -234,30 +265,73 @@ def corner_from_response(path):
     return float(10 ** (low + fraction * (high - low)))
 
 
-def corner_frequency(env, workdir, code):
+def corner_frequency(env, workdir, code, setup):
     name = f"ac_code{code}"
     operating, response = f"{name}_op.txt", f"{name}.txt"
-    run(workdir, name, ac_deck(env, code, operating, response), [operating, response])
+    run(workdir, name, ac_deck(env, code, operating, response, setup), [operating, response])
 
     names, data = read_table(workdir / operating)
-    check_common_mode(common_mode_errors(names, data, PAIRS, 0, 0, VCM))
+    check_common_mode(common_mode_errors(names, data, setup.pairs, 0, 0, VCM))
     return corner_from_response(workdir / response)
 
 
-def main():
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise BenchError(message)
+
+
+def pair(text):
+    names = [name.strip() for name in text.split(",")]
+    if len(names) != 2 or not all(NET.match(name) for name in names) or names[0] == names[1]:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two different nets, P,N")
+    return tuple(names)
+
+
+def options(argv):
+    parser = Parser(prog="python3 -m trim.bench", description="trim search on the transistor filter")
+    parser.add_argument("--order", type=int, default=ORDER, help=f"order of the filter, {' or '.join(map(str, ORDERS))}")
+    parser.add_argument("--design-code", type=int, default=DESIGN_CODE, help="code of the first 2 MHz capture")
+    parser.add_argument("--top", default=TOP, help=f"top cell, one of {', '.join(TOPS)}")
+    parser.add_argument(
+        "--pair", type=pair, action="append", dest="pairs", metavar="P,N",
+        help="inner nets whose common mode is checked beside the outputs, once for each pair",
+    )
+    values = parser.parse_args(list(argv))
+
+    if values.order not in ORDERS:
+        raise BenchError(f"order {values.order} is not {' or '.join(map(str, ORDERS))}")
+    if not 0 <= values.design_code < CODES:
+        raise BenchError(f"design code {values.design_code} is outside 0 to {CODES - 1}")
+    if values.top not in TOPS:
+        raise BenchError(f"top {values.top!r} is unknown, the tops are {', '.join(TOPS)}")
+    if values.pairs is None:
+        if values.top != TOP:
+            raise BenchError(f"top {values.top} needs the inner nets of its common-mode check, --pair P,N")
+        return Setup(values.order, values.design_code, values.top)
+    return Setup(values.order, values.design_code, values.top, [OUTPUTS] + values.pairs)
+
+
+def main(argv=()):
     try:
+        setup = options(argv)
         env = environment()
         workdir = Path(env["SIGNOFF_DIR"]).resolve()
-        result = search(lambda code, frequency: measure_tone(env, workdir, code, frequency, sys.stderr))
+        includes(env, setup.top)
+        result = search(
+            lambda code, frequency: measure_tone(env, workdir, code, frequency, sys.stderr, setup),
+            order=setup.order,
+            design_code=setup.design_code,
+        )
         print(result.reason, file=sys.stderr)
         if result.passband_db is not None:
             print(f"passband_db = {result.passband_db:.3f}")
         if result.code is not None:
             print(f"code = {result.code}")
             print(f"gain_rel_db = {result.gain_rel_db:.3f}")
+            print(f"captures = {result.captures}")
         if not result.passed:
             return 1
-        print(f"fc_mhz = {corner_frequency(env, workdir, result.code) / 1e6:.4f}")
+        print(f"fc_mhz = {corner_frequency(env, workdir, result.code, setup) / 1e6:.4f}")
     except (BenchError, CaptureError, ValueError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
@@ -265,4 +339,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -15,21 +15,21 @@ def ratio(code):
     return 0.75 + code * 0.5 / 31
 
 
-def butterworth_db(corner_mhz):
-    return -10 * math.log10(1 + (2.0 / corner_mhz) ** 4)
+def butterworth_db(corner_mhz, order=2):
+    return -10 * math.log10(1 + (2.0 / corner_mhz) ** (2 * order))
 
 
-def model(mid_corner_mhz, passband_db):
-    return [butterworth_db(mid_corner_mhz * ratio(15.5) / ratio(code)) + passband_db for code in range(32)]
+def model(mid_corner_mhz, passband_db, order=2):
+    return [butterworth_db(mid_corner_mhz * ratio(15.5) / ratio(code), order) + passband_db for code in range(32)]
 
 
-def corner_for(relative_db):
-    return 2.0 / (10 ** (-relative_db / 10) - 1) ** 0.25
+def corner_for(relative_db, order=2):
+    return 2.0 / (10 ** (-relative_db / 10) - 1) ** (1 / (2 * order))
 
 
-def pinned(code, relative_db, passband_db):
+def pinned(code, relative_db, passband_db, order=2):
     # shift the curve so that this code lands exactly on the wanted relative gain
-    gains = model(corner_for(relative_db) * ratio(code) / ratio(15.5), passband_db)
+    gains = model(corner_for(relative_db, order) * ratio(code) / ratio(15.5), passband_db, order)
     shift = relative_db + passband_db - gains[code]
     return [gain + shift for gain in gains]
 
@@ -53,6 +53,13 @@ def main():
     table("response_end0_fail.json", -0.02, pinned(0, -3.4, -0.02))
     table("response_end0_pass.json", 0.0, pinned(0, -2.97, 0.0))
     table("response_dead.json", -52.3, [-61.0 - 0.01 * code for code in range(32)])
+
+    # fourth order, ends just inside and outside its window of -3.57 to -2.53 dB
+    table("response4_mid.json", 0.03, model(2.12, 0.03, order=4))
+    table("response4_end0_pass.json", -0.04, pinned(0, -3.50, -0.04, order=4))
+    table("response4_end0_fail.json", 0.01, pinned(0, -3.62, 0.01, order=4))
+    table("response4_end31_pass.json", 0.06, pinned(31, -2.56, 0.06, order=4))
+    table("response4_end31_fail.json", -0.02, pinned(31, -2.49, -0.02, order=4))
 
     # 2 MHz captures, 1 us to settle then 4 periods, on uneven steps
     rng = np.random.default_rng(7)
