@@ -24,7 +24,7 @@ The plan of the filter was read against the specification before any circuit was
      - moderate
      - The margin is 180 degrees plus the wrapped phase at the last 0 dB crossing. The ``loop`` bench checks the sign of each return ratio at DC and prints no margin when it is wrong. A closed-loop cross-check of OTA1 is recorded below.
      - ``loop`` bench, closed-loop cross-check
-     - Met. T1 is negative and T2 positive at DC at every corner (loop bench). The closed-loop step at OTA1's output pins (``stepcheck`` bench, tt, schematic) rose in 3.4 ns with no overshoot on the design before N1. It was not rerun on the quieter amp.
+     - Met. T1 is negative and T2 positive at DC at every corner (loop bench). The closed-loop step at OTA1's output pins (``stepcheck`` bench, tt, every leaf extracted, this revision) rises in 5.8 ns with no overshoot, against 3.4 ns on the design before N1.
    * - R3
      - Power-up with every node at 0 V, or with the outputs low, can hold both input pairs off while the fixed PMOS load holds node A high and the outputs at 10 to 20 mV. The operating point behind the ac benches then has two solutions.
      - serious
@@ -144,7 +144,7 @@ The plan of the filter was read against the specification before any circuit was
      - moderate
      - The junction is left to the extraction, which puts about 104 fF between sum and vdd in each bank. ``benches/capbank.sp`` measures the capacitance from vdd to sum and stops with an error below 94 fF, which the schematic alone (57 fF) does not reach. Magic counts 0.12 fF/um2 with no sidewall, against about 0.28 fF/um2 and 0.3 fF/um of the kit's diode, so the extraction reads this junction about three times low (about 300 fF expected). The missing 200 fF or so would sit on the virtual ground beside 9.5 pF of bank. Its effect on the rows was not simulated.
      - ``capbank`` bench in ``signoff/capbank.toml``
-     - Checked: 166 fF from vdd to sum at tt. The factor of three is a known error of the extraction, not mended.
+     - Checked: 166 fF from vdd to sum at tt. The factor of three is a known error of the extraction, not mended. With 210 fF more from each summing node to vdd, a copy of the loop bench at ss_lowrc (every leaf extracted, with the top's wire loads) gave margins of 68.90, 63.46, 61.03 and 59.46 degrees against 68.96, 63.35, 61.14 and 59.58 without it (OTA1, OTA2, then their common-mode loops).
    * - L3
      - Over ten fixed-seed mismatch samples the resistor ratios Rq/R2, R3/R2 and R1/R3 of either half err by up to 1.47%, against 0.55% that the trim range leaves at the passive crossings. The kit gives each res_high_po head a spread of 6.3%/sqrt(w), which at w = 1.41 um is more than a 5 um body's. One device for each resistor read 0.48 to 1.21% on the same samples.
      - moderate
@@ -160,7 +160,7 @@ The plan of the filter was read against the specification before any circuit was
    * - L5
      - Once the filter simulates the extracted bank, a planted slip in the bank's netlist alone no longer reaches any filter row, so the circuit fault that the model's step row caught would go unseen there.
      - minor
-     - The msb fault now halves bit 4 in the bank's netlist and in its drawing alike, and its build remakes the layout, so the filter simulates the faulty drawn bank and trim_monotonic fails. The gate-drive fault, which the drawing does not follow, is caught by the bank's own LVS in ``signoff/capbank.toml``.
+     - The msb fault now halves bit 4 in the bank's netlist and in its drawing alike, and its build remakes the layout, so the filter simulates the faulty drawn bank and trim_monotonic fails. The gate-drive fault exchanges the two gate drives in the netlist and in the drawing alike, so the bank's own span row in ``signoff/capbank.toml`` catches it (about 0.6 against at least 1.654).
      - ``[[fault]]`` entries of ``signoff/filter.toml`` and ``signoff/capbank.toml``
      - Caught in CI.
    * - L6

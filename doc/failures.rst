@@ -208,7 +208,7 @@ The first extraction of the drawn bank carried about 118 fF more between sum and
 Planted faults after drawing
 ----------------------------
 
-With the bank drawn, the filter simulates its extraction, so the two planted bank faults, which patched only spice/capbank.py, no longer changed any filter figure. The msb fault now halves bit 4 in the netlist and in the drawn array alike and remakes the layout, and the filter's trim_monotonic row catches it. The gate-drive fault, whose wiring the bank's script does not take from the netlist, is caught by the bank's own LVS.
+With the bank drawn, the filter simulates its extraction, so the two planted bank faults, which patched only spice/capbank.py, no longer changed any filter figure. The msb fault now halves bit 4 in the netlist and in the drawn array alike and remakes the layout, and the filter's trim_monotonic row catches it. The gate-drive fault, whose wiring the bank's script does not take from the netlist, was at first caught only by the bank's own LVS. It now exchanges the two gate drives in the netlist and in the drawing alike, so the match passes and the bank's span row catches it.
 
 Free-place searches in the layout scripts
 -----------------------------------------
