@@ -1,9 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout common.tcl]
 set build [file join $root build layout]
-file mkdir [file join $build cells]
-cd [file join $build cells]
-foreach stale [glob -nocomplain *.mag] {file delete $stale}
+cell_folder cells
 
 # layout choices, the sizes come from the schematic
 # a mos splits into parallel pieces, a resistor into series segments
@@ -14,31 +12,6 @@ set rail 200         ;# supply rail under each row (1 um)
 set plate_gap 400    ;# between the two miller plates of a side (2 um)
 
 # coordinates are in internal units of 5 nm
-# schematic devices
-proc read_schematic {path} {
-    set devices [dict create]
-    set file [open $path]
-    set text [read $file]
-    close $file
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line \$] 0]]
-        if {![string match x* $line]} continue
-        set tokens [regexp -all -inline {\S+} $line]
-        set params [dict create nodes {}]
-        foreach token [lrange $tokens 1 end] {
-            if {[regexp {^(\w+)=(\S+)$} $token -> key value]} {
-                dict set params $key $value
-            } elseif {[string match sky130_* $token]} {
-                dict set params model $token
-            } else {
-                dict lappend params nodes $token
-            }
-        }
-        dict set devices [lindex $tokens 0] $params
-    }
-    return [merge_chains $devices]
-}
-
 # resistors NAME_0 .. NAME_k in series become one device NAME of k + 1 units
 proc merge_chains {devices} {
     set chains [dict create]
@@ -74,19 +47,16 @@ proc merge_chains {devices} {
 }
 
 # devices of the schematic, split as chosen above
-set schematic [read_schematic [file join $root spice amp.spice]]
+set schematic [merge_chains [read_schematic [file join $root spice amp.spice]]]
 dict for {name params} $schematic {
     set model [dict get $params model]
     set count [expr {[dict exists $pieces $name] ? [dict get $pieces $name] : 1}]
     if {[string match *fet* $model]} {
-        set nf [dict get $params nf]
+        lassign [fingers $name $params $count] w nf
         set l [dict get $params l]
-        if {$nf % $count} {error "$name: nf $nf does not split into $count"}
-        set nf [expr {$nf / $count}]
-        set w [expr {round(double([dict get $params w]) / $count / $nf * 100.0) / 100.0}]
         set options {viagb 100 viadrn -50 viasrc +50}
         if {$l >= 0.26 || $nf == 1} {lappend options botc 0}
-        set names [expr {$count == 1 ? [list $name] : [list ${name}a ${name}b]}]
+        set names [expr {$count == 1 ? [list $name] : [halves $name]}]
         foreach inst $names {
             generate $inst $model w $w l $l nf $nf {*}$options
         }
@@ -106,35 +76,6 @@ dict for {name params} $schematic {
     }
 }
 
-# a row symmetric about x = 0: centre devices, then pairs outward
-proc row {base centre pairs} {
-    global gap
-    set total [expr {-$gap}]
-    foreach inst $centre {incr total [expr {[width $inst] + $gap}]}
-    set x [expr {-($total / 2)}]
-    foreach inst $centre {
-        place $inst $x $base
-        incr x [expr {[width $inst] + $gap}]
-    }
-    set left [expr {$total / 2}]
-    set right $left
-    if {$centre eq {}} {
-        set left [expr {-$gap / 2}]
-        set right $left
-    }
-    foreach pair $pairs {
-        lassign $pair west east
-        if {$west ne {}} {
-            set left [expr {$left + $gap + [width $west]}]
-            place $west [expr {-$left}] $base
-        }
-        if {$east ne {}} {
-            place $east [expr {$right + $gap}] $base
-            set right [expr {$right + $gap + [width $east]}]
-        }
-    }
-}
-
 load amp -force
 box values 0 0 0 0
 
@@ -143,117 +84,8 @@ array set spacing {m1 28 m2 28 m3 60 m4 60}
 array set drawn {m1 {} m2 {} m3 {} m4 {}}
 
 set anchors {}
-
-proc via2 {net x y} {
-    anchor $net $x $y
-    shape m2 $net [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
-    shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-}
-
-proc via3 {net x y} {
-    anchor $net $x $y
-    shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    shape m4 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-}
-
-# horizontal m2 tracks and vertical m3 columns, 0.4 um wide. A track takes a via from every
-# column of its own net drawn before it that it reaches.
 set columns {}
 set tracks {}
-proc track {net y x0 x1} {
-    global columns tracks
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    set vias {}
-    foreach item $columns {
-        lassign $item other x a b
-        if {$other ne $net || $y < $a || $y > $b} continue
-        if {$x < $x0 - 3 || $x > $x1 + 3} continue
-        set x0 [expr {min($x0, $x)}]
-        set x1 [expr {max($x1, $x)}]
-        lappend vias $x
-    }
-    shape m2 $net [expr {$x0 - 40}] [expr {$y - 40}] [expr {$x1 + 40}] [expr {$y + 40}]
-    lappend tracks [list $net $y $x0 $x1]
-    foreach x $vias {drop $net $x $y}
-}
-
-# a column drops a via on every m2 shape of its own net that it fully crosses
-
-proc column {net x y0 y1} {
-    global columns
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    shape m3 $net [expr {$x - 40}] [expr {$y0 - 40}] [expr {$x + 40}] [expr {$y1 + 40}] 1
-    lappend columns [list $net $x $y0 $y1]
-    foreach y [hits $net $x $y0 $y1] {drop $net $x $y}
-    return $x
-}
-
-# mos terminals: gate straps on m2, one m2 band for each set of alternate strips
-proc mos {inst gate even odd} {
-    global dev
-    lassign [fixed $inst] fx0 fy0 fx1 fy1
-    set middle [expr {($fy0 + $fy1) / 2}]
-    set pads [shapes $inst polycont]
-    foreach half {top bottom} {
-        set row {}
-        foreach pad $pads {
-            lassign [centre $pad] x y
-            if {($half eq "top") == ($y > $middle)} {lappend row $pad}
-        }
-        if {$row eq {}} continue
-        lassign [centre [lindex $row 0]] xa y
-        lassign [centre [lindex $row end]] xb
-        shape m1 $gate [expr {$xa - 32}] [expr {$y - 26}] [expr {$xb + 32}] [expr {$y + 26}]
-        foreach pad $row {
-            lassign [centre $pad] x
-            via1 $gate $x $y h
-        }
-        shape m2 $gate [expr {min($xa - 40, $fx0 + 60)}] [expr {$y - 40}] \
-            [expr {max($xb + 40, $fx1 - 60)}] [expr {$y + 40}]
-    }
-    set list [strips $inst]
-    lassign [lindex $list 0] sx0 sy0 sx1 sy1
-    set height [expr {$sy1 - $sy0}]
-    if {$height < 200} {
-        # a short device gets one stub for each strip, run out to its own side
-        set y [expr {($sy0 + $sy1) / 2}]
-        lassign [centre [lindex $list 0]] xa
-        lassign [centre [lindex $list 1]] xb
-        via1 $even $xa $y v
-        via1 $odd $xb $y v
-        shape m2 $even $fx0 [expr {$y - 32}] [expr {$xa + 32}] [expr {$y + 32}]
-        shape m2 $odd [expr {$xb - 32}] [expr {$y - 32}] $fx1 [expr {$y + 32}]
-        set dev($inst,even) $y
-        set dev($inst,odd) $y
-        set dev($inst,narrow) 1
-        return
-    }
-    foreach role {even odd} net [list $even $odd] {
-        set fraction [expr {$role eq "even" ? 0.75 : 0.25}]
-        set y [expr {int(round($sy0 + $fraction * $height))}]
-        set dev($inst,$role) $y
-        set index 0
-        foreach strip $list {
-            if {($index % 2 == 0) == ($role eq "even")} {
-                lassign [centre $strip] x
-                via1 $net $x $y v
-            }
-            incr index
-        }
-        shape m2 $net $fx0 [expr {$y - 42}] $fx1 [expr {$y + 42}]
-    }
-}
-
-# join a band to the guard ring on both sides, the ring sides are bare locali
-proc tie {inst role net} {
-    global dev
-    lassign [fixed $inst] x0 y0 x1 y1
-    set narrow [info exists dev($inst,narrow)]
-    if {!$narrow || $role eq "even"} {ring_via $net $x0 $dev($inst,$role)}
-    if {!$narrow || $role eq "odd"} {ring_via $net $x1 $dev($inst,$role)}
-}
 
 # resistor heads, bottom and top of each segment from left to right
 proc heads {inst} {
@@ -296,17 +128,7 @@ set rows {
 # channel heights: tracks at a 0.6 um pitch, and the capacitors 1.34 um clear of other metal3
 set channel {bottom 1100 bias 1000 input 1480 load 640}
 
-set base 0
-foreach {name spec} $rows {
-    lassign $spec centre pairs
-    set members [concat $centre {*}$pairs]
-    set members [lsearch -all -inline -not -exact $members {}]
-    set row($name,base) $base
-    set row($name,members) $members
-    row $base $centre $pairs
-    set row($name,top) [expr {$base + [row_height $members]}]
-    set base [expr {$row($name,top) + [dict get $channel $name]}]
-}
+floorplan $rows $channel
 
 # band to band across the gap between two neighbours, a left of b
 proc link {net a rolea b roleb} {
@@ -326,19 +148,7 @@ proc to_ring {inst point net} {
     lassign $point x y
     lassign [fixed $inst] x0 y0 x1 y1
     shape m1 $net [expr {$x - 40}] $y [expr {$x + 40}] [expr {$y1 + 23}]
-    paint_box mcon [expr {$x - 17}] [expr {$y1 - 17}] [expr {$x + 17}] [expr {$y1 + 17}]
-}
-
-# plates of a mim: the top plate is its contact on m4, the bottom plate m3 with an m4 strip
-proc plates {inst top bottom} {
-    global drawn dev
-    set dev($inst,top) [bounds [dict create mimcapcontact [shapes $inst mimcapcontact]]]
-    lappend drawn(m4) [list $top {*}$dev($inst,top)]
-    foreach r [shapes $inst metal4] {
-        if {[lindex $r 0] > [lindex $dev($inst,top) 2] + 100} {lappend drawn(m4) [list $bottom {*}$r]}
-    }
-    set dev($inst,bottom) [bounds [dict create metal3 [shapes $inst metal3]]]
-    lappend drawn(m3) [list $bottom {*}$dev($inst,bottom)]
+    mcon $x $y1
 }
 
 proc inside {inst x} {
@@ -644,7 +454,7 @@ foreach {net x} $trunks {
 foreach inst {xra xrb} {
     lassign [fixed $inst] x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2}]
-    paint_box mcon [expr {$x - 17}] [expr {$y1 - 17}] [expr {$x + 17}] [expr {$y1 + 17}]
+    mcon $x $y1
     shape m1 vss [expr {$x - 100}] [expr {$y1 - 23}] [expr {$x + 100}] $row(bias,base)
 }
 
@@ -663,15 +473,7 @@ pin ibias metal2 8 [xat xm16 0.7] [y bias 0]
 pin vdd metal3 9 [lindex $trunks 3] [expr {$high - 100}]
 pin vss metal3 10 [lindex $trunks 1] [expr {$high - 100}]
 
-# every column and track must join two things, or a resize has left a piece dangling
-foreach item $columns {
-    lassign $item net x y0 y1
-    if {[joints $net [expr {$x - 90}] $y0 [expr {$x + 90}] $y1] < 2} {error "column $net at $x from $y0 to $y1 joins less than two"}
-}
-foreach item $tracks {
-    lassign $item net y x0 x1
-    if {[joints $net [expr {$x0 - 90}] $y [expr {$x1 + 90}] $y] < 2 && $x1 - $x0 > 90} {error "track $net at $y from $x0 to $x1 joins less than two"}
-}
+check_joints 90
 
 select top cell
 gds write [file join $build amp.gds]

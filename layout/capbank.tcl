@@ -1,9 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout common.tcl]
 set build [file join $root build layout]
-file mkdir [file join $build capbank_cells]
-cd [file join $build capbank_cells]
-foreach stale [glob -nocomplain *.mag] {file delete $stale}
+cell_folder capbank_cells
 
 # unit array, bits 4 to 0 and d for the inner dummy, bottom row first
 # pairs of units sit point-symmetric about the centre, bit 0 shares its pair with the dummy
@@ -18,137 +16,16 @@ set pitch_y 1940     ;# capm 0.84 um apart
 set gap 240
 
 # coordinates are in internal units of 5 nm
-proc read_schematic {path} {
-    set devices [dict create]
-    set file [open $path]
-    set text [read $file]
-    close $file
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line \$] 0]]
-        if {![string match x* $line]} continue
-        set tokens [regexp -all -inline {\S+} $line]
-        set params [dict create nodes {}]
-        foreach token [lrange $tokens 1 end] {
-            if {[regexp {^(\w+)=(\S+)$} $token -> key value]} {
-                dict set params $key $value
-            } elseif {[string match sky130_* $token]} {
-                dict set params model $token
-            } else {
-                dict lappend params nodes $token
-            }
-        }
-        dict set devices [lindex $tokens 0] $params
-    }
-    return $devices
-}
-
-proc cell_shapes {cell} {
-    writeall force $cell
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set shapes [dict create]
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$layer ne "checkpaint"} {dict lappend shapes $layer [list $x0 $y0 $x1 $y1]}
-        }
-        if {[regexp {^string FIXED_BBOX (.*)$} $line -> bbox]} {dict set shapes fixed $bbox}
-    }
-    if {![dict exists $shapes fixed]} {dict set shapes fixed [bounds $shapes]}
-    return $shapes
-}
-
-# one generated cell may stand for many placed instances
-proc generate {kind model args} {
-    global type
-    set cell [magic::gencell_makecell sky130::$model {*}$args]
-    snap internal
-    set type($kind,cell) $cell
-    set type($kind,shapes) [cell_shapes $cell]
-}
-
-proc place {inst kind x y} {
-    global dev type
-    lassign [dict get $type($kind,shapes) fixed] x0 y0
-    set dev($inst,kind) $kind
-    set dev($inst,dx) [expr {$x - $x0}]
-    set dev($inst,dy) [expr {$y - $y0}]
-    box values $x $y $x $y
-    getcell $type($kind,cell)
-    identify $inst
-}
 
 # a unit with its cell origin on a point
 proc place_origin {inst kind x y} {
-    global type
-    lassign [dict get $type($kind,shapes) fixed] x0 y0
-    place $inst $kind [expr {$x + $x0}] [expr {$y + $y0}]
-}
-
-proc shapes {inst layer} {
-    global dev type
-    set kind $dev($inst,kind)
-    set result {}
-    if {![dict exists $type($kind,shapes) $layer]} {return {}}
-    foreach r [dict get $type($kind,shapes) $layer] {
-        lassign $r x0 y0 x1 y1
-        lappend result [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
-                             [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
-    }
-    return [lsort -integer -index 0 $result]
-}
-
-proc fixed {inst} {
-    global dev type
-    lassign [dict get $type($dev($inst,kind),shapes) fixed] x0 y0 x1 y1
-    return [list [expr {$x0 + $dev($inst,dx)}] [expr {$y0 + $dev($inst,dy)}] \
-                 [expr {$x1 + $dev($inst,dx)}] [expr {$y1 + $dev($inst,dy)}]]
-}
-
-proc size {kind} {
-    global type
-    lassign [dict get $type($kind,shapes) fixed] x0 y0 x1 y1
-    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    lassign [dict get $::dev($kind,shapes) fixed] x0 y0
+    place $inst [expr {$x + $x0}] [expr {$y + $y0}] $kind
 }
 
 # drawn shapes by layer and net, checked for spacing to other nets
 array set spacing {m1 28 m2 28 m3 60 m4 60 m5 320}
 array set drawn {m1 {} m2 {} m3 {} m4 {} m5 {}}
-
-proc clash {layer net x0 y0 x1 y1} {
-    global drawn spacing
-    set s $spacing($layer)
-    foreach item $drawn($layer) {
-        lassign $item other a b c d
-        if {!($x0 < $c + $s && $a < $x1 + $s && $y0 < $d + $s && $b < $y1 + $s)} continue
-        if {$other ne $net} {return $item}
-    }
-    return {}
-}
-
-proc shape {layer net x0 y0 x1 y1} {
-    global drawn
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    set item [clash $layer $net $x0 $y0 $x1 $y1]
-    if {$item ne {}} {error "$layer $net \[$x0 $y0 $x1 $y1\] too close to $item"}
-    lappend drawn($layer) [list $net $x0 $y0 $x1 $y1]
-    paint_box $layer $x0 $y0 $x1 $y1
-}
-
-proc via2 {net x y} {
-    shape m2 $net [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
-    shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-}
-
-proc via3 {net x y} {
-    shape m3 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    shape m4 $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-}
 
 proc via4 {net x y} {
     shape m4 $net [expr {$x - 120}] [expr {$y - 120}] [expr {$x + 120}] [expr {$y + 120}]
@@ -163,73 +40,8 @@ proc stack {net x y} {
     shape m3 $net [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
 }
 
-# mos terminals: gate straps on m2, one m2 band for each set of alternate strips
-proc mos {inst gate even odd} {
-    global dev
-    lassign [fixed $inst] fx0 fy0 fx1 fy1
-    set middle [expr {($fy0 + $fy1) / 2}]
-    set pads [shapes $inst polycont]
-    foreach half {top bottom} {
-        set row {}
-        foreach pad $pads {
-            lassign [centre $pad] x y
-            if {($half eq "top") == ($y > $middle)} {lappend row $pad}
-        }
-        if {$row eq {}} continue
-        lassign [centre [lindex $row 0]] xa y
-        lassign [centre [lindex $row end]] xb
-        shape m1 $gate [expr {$xa - 32}] [expr {$y - 26}] [expr {$xb + 32}] [expr {$y + 26}]
-        foreach pad $row {
-            lassign [centre $pad] x
-            via1 $gate $x $y h
-        }
-        shape m2 $gate [expr {min($xa - 40, $fx0 + 60)}] [expr {$y - 40}] \
-            [expr {max($xb + 40, $fx1 - 60)}] [expr {$y + 40}]
-        set dev($inst,gate,$half) $y
-    }
-    set list [strips $inst]
-    lassign [lindex $list 0] sx0 sy0 sx1 sy1
-    set height [expr {$sy1 - $sy0}]
-    if {$height < 200} {
-        # the two strips of a short minimum gate are too close for two via1 pads, so the
-        # odd strip, always a supply here, joins its guard ring on locali
-        set y [expr {($sy0 + $sy1) / 2}]
-        lassign [centre [lindex $list 0]] xa
-        lassign [centre [lindex $list 1]] xb
-        via1 $even $xa $y v
-        shape m2 $even $fx0 [expr {$y - 32}] [expr {$xa + 32}] [expr {$y + 32}]
-        paint_box locali $xb [expr {$y - 30}] $fx1 [expr {$y + 30}]
-        set dev($inst,even) $y
-        set dev($inst,odd) $y
-        set dev($inst,narrow) 1
-        return
-    }
-    foreach role {even odd} net [list $even $odd] {
-        set fraction [expr {$role eq "even" ? 0.75 : 0.25}]
-        set y [expr {int(round($sy0 + $fraction * $height))}]
-        set dev($inst,$role) $y
-        set index 0
-        foreach strip $list {
-            if {($index % 2 == 0) == ($role eq "even")} {
-                lassign [centre $strip] x
-                via1 $net $x $y v
-            }
-            incr index
-        }
-        shape m2 $net $fx0 [expr {$y - 42}] $fx1 [expr {$y + 42}]
-    }
-}
-
-# join a band to the guard ring on both sides, the ring sides are bare locali
-proc tie {inst role net} {
-    global dev
-    lassign [fixed $inst] x0 y0 x1 y1
-    ring_via $net $x0 $dev($inst,$role)
-    ring_via $net $x1 $dev($inst,$role)
-}
-
 # supply rail on m1 along the bottom side of a row of guard rings, whose contacts are generated
-proc rail {net x0 x1 insts} {
+proc ring_rail {net x0 x1 insts} {
     set y 1e9
     foreach inst $insts {set y [expr {min($y, [lindex [fixed $inst] 1])}]}
     shape m1 $net $x0 [expr {$y - 80}] $x1 [expr {$y + 23}]
@@ -249,27 +61,12 @@ dict for {name params} $schematic {
     set options {viagb 100 viadrn -50 viasrc +50}
     if {[dict get $params nf] == 1} {lappend options botc 0}
     if {[dict get $params w] < 1} {set options {viagb 100 botc 0}}
-    set w [expr {round(double([dict get $params w]) / [dict get $params nf] * 100.0) / 100.0}]
-    generate $name [dict get $params model] w $w l [dict get $params l] nf [dict get $params nf] {*}$options
+    lassign [fingers $name $params 1] w nf
+    generate $name [dict get $params model] w $w l [dict get $params l] nf $nf {*}$options
 }
 
 load capbank -force
 box values 0 0 0 0
-
-# plates of a mim: the top plate is its contact on m4, the bottom plate m3 with an m4 strip
-proc plates {inst top bottom} {
-    global drawn dev
-    set dev($inst,top) [bounds [dict create mimcapcontact [shapes $inst mimcapcontact]]]
-    lappend drawn(m4) [list $top {*}$dev($inst,top)]
-    foreach r [shapes $inst metal4] {
-        if {[lindex $r 0] > [lindex $dev($inst,top) 2] + 100} {
-            lappend drawn(m4) [list $bottom {*}$r]
-            set dev($inst,strip) $r
-        }
-    }
-    set dev($inst,bottom) [bounds [dict create metal3 [shapes $inst metal3]]]
-    lappend drawn(m3) [list $bottom {*}$dev($inst,bottom)]
-}
 
 # unit array with a ring of dummies, columns 0 and 9 and rows 0 and 5 are the ring
 set columns 10
@@ -355,9 +152,9 @@ foreach item $cells {
 
 # fixed plates below the buses, right-aligned with the array, four columns of two with their
 # bottom plates abutting on m3
-lassign [dict get $type(plate,shapes) fixed] px0 py0 px1 py1
+lassign [dict get $dev(plate,shapes) fixed] px0 py0 px1 py1
 set plate_pitch_y [expr {$py1 - $py0 + 180}]
-set plate_m3 [bounds [dict create metal3 [dict get $type(plate,shapes) metal3]]]
+set plate_m3 [bounds [dict create metal3 [dict get $dev(plate,shapes) metal3]]]
 set plate_pitch_x [expr {[lindex $plate_m3 2] - [lindex $plate_m3 0]}]
 set array_right [expr {($columns - 1) * $pitch_x + $bx1}]
 set plate_left [expr {$array_right - 4 * $plate_pitch_x}]
@@ -367,7 +164,7 @@ for {set r 0} {$r < 2} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
         set inst xcf$index
         set x [expr {$plate_left + $c * $plate_pitch_x + $px0 - [lindex $plate_m3 0]}]
-        place $inst plate $x [expr {$plate_base + $r * $plate_pitch_y}]
+        place $inst $x [expr {$plate_base + $r * $plate_pitch_y}] plate
         plates $inst sum out
         set plate($c,$r) $inst
         incr index
@@ -398,38 +195,33 @@ set nmos_top [expr {$bus_bottom - 1500}]
 foreach bit {4 3 2 1 0} {
     set width 0
     foreach inst [list xswn$bit xswp$bit xinvn$bit xinvp$bit] {
-        set width [expr {max($width, [lindex [size $inst] 0])}]
+        set width [expr {max($width, [width $inst])}]
     }
     set slice($bit) [list $slice_x [expr {$slice_x + $width + 1400}]]
     set slice_x [expr {$slice_x + $width + 1400 + $gap}]
 }
-proc row_height {insts} {
-    set h 0
-    foreach inst $insts {set h [expr {max($h, [lindex [size $inst] 1])}]}
-    return $h
-}
 set base [expr {$nmos_top - [row_height {xswn4 xswn3 xswn2 xswn1 xswn0}]}]
 foreach bit {4 3 2 1 0} {
     lassign $slice($bit) x0 x1
-    place xswn$bit xswn$bit [expr {$x0 + 300}] $base
+    place xswn$bit [expr {$x0 + 300}] $base
 }
 set nmos_bottom $base
 set base [expr {$nmos_bottom - 2000 - [row_height {xswp4 xswp3 xswp2 xswp1 xswp0}]}]
 foreach bit {4 3 2 1 0} {
     lassign $slice($bit) x0 x1
-    place xswp$bit xswp$bit [expr {$x0 + 300}] $base
+    place xswp$bit [expr {$x0 + 300}] $base
 }
 set pmos_bottom $base
 set base [expr {$pmos_bottom - 700 - [row_height {xinvp4}]}]
 foreach bit {4 3 2 1 0} {
     lassign $slice($bit) x0 x1
-    place xinvp$bit xinvp$bit [expr {$x0 + 300}] $base
+    place xinvp$bit [expr {$x0 + 300}] $base
 }
 set inverter_p_bottom $base
 set base [expr {$inverter_p_bottom - 700 - [row_height {xinvn4}]}]
 foreach bit {4 3 2 1 0} {
     lassign $slice($bit) x0 x1
-    place xinvn$bit xinvn$bit [expr {$x0 + 300}] $base
+    place xinvn$bit [expr {$x0 + 300}] $base
 }
 set block_bottom [expr {$base - 600}]
 
@@ -451,7 +243,7 @@ paint_box nsd [expr {$wx0 + 20}] [expr {$ty - 57}] [expr {$wx1 - 20}] [expr {$ty
 paint_box nsc [expr {$wx0 + 60}] [expr {$ty - 17}] [expr {$wx1 - 60}] [expr {$ty + 17}]
 paint_box locali [expr {$wx0 + 40}] [expr {$ty - 40}] [expr {$wx1 - 40}] [expr {$ty + 40}]
 for {set x [expr {$wx0 + 100}]} {$x < $wx1 - 100} {incr x 200} {
-    paint_box mcon [expr {$x - 17}] [expr {$ty - 17}] [expr {$x + 17}] [expr {$ty + 17}]
+    mcon $x $ty
 }
 set supply_x [expr {$wx0 - 400}]
 shape m1 vdd $supply_x [expr {$ty - 40}] [expr {$wx1 - 40}] [expr {$ty + 40}]
@@ -465,9 +257,9 @@ foreach bit {4 3 2 1 0} {
 
 # supply rails, vdd joined at the left edge
 set right [lindex $slice(0) 1]
-rail vdd $supply_x $right {xswp4 xswp3 xswp2 xswp1 xswp0}
-rail vdd $supply_x $right {xinvp4 xinvp3 xinvp2 xinvp1 xinvp0}
-set vss_y [rail vss [expr {$supply_x + 400}] $right {xinvn4 xinvn3 xinvn2 xinvn1 xinvn0}]
+ring_rail vdd $supply_x $right {xswp4 xswp3 xswp2 xswp1 xswp0}
+ring_rail vdd $supply_x $right {xinvp4 xinvp3 xinvp2 xinvp1 xinvp0}
+set vss_y [ring_rail vss [expr {$supply_x + 400}] $right {xinvn4 xinvn3 xinvn2 xinvn1 xinvn0}]
 shape m1 vdd $supply_x [lindex [fixed xinvp4] 1] [expr {$supply_x + 200}] [expr {$ty + 40}]
 
 # a minimum inverter device: gate out to the left on m1, drain on m2, source to its ring on
@@ -488,7 +280,7 @@ proc inverter {inst gate drain xg xn} {
 }
 
 # m3 column with a via2 on each listed m2 point
-proc column {net x points {end {}}} {
+proc via_column {net x points {end {}}} {
     set ys $points
     if {$end ne {}} {lappend ys $end}
     set y0 [tcl::mathfunc::min {*}$ys]
@@ -542,8 +334,8 @@ foreach bit {4 3 2 1 0} {
         lassign [inverter $inst d$bit d${bit}b $xg $xn] yg yd
         lappend gate_bar $yd
     }
-    column d$bit $xg $gates [expr {$block_bottom + 100}]
-    column d${bit}b $xn $gate_bar
+    via_column d$bit $xg $gates [expr {$block_bottom + 100}]
+    via_column d${bit}b $xn $gate_bar
     set gate_port($bit) [list $xg [expr {$block_bottom + 100}]]
 }
 

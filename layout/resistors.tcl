@@ -2,9 +2,7 @@ if {![info exists block]} {set block resistors}
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout common.tcl]
 set build [file join $root build layout]
-file mkdir [file join $build ${block}_cells]
-cd [file join $build ${block}_cells]
-foreach stale [glob -nocomplain *.mag] {file delete $stale}
+cell_folder ${block}_cells
 
 # the second order's row keeps the order that it was signed off with, which the search below
 # does not reproduce, so that its extraction stays; its centroids are on the middle as well
@@ -17,7 +15,7 @@ set ports {inp inn s1p s1n o1p o1n s2p s2n outp outn vss}
 
 # coordinates are in internal units of 5 nm
 # unit lengths and chain ends from the schematic
-proc read_schematic {path} {
+proc read_units {path} {
     global chains dummies width
     set file [open $path]
     set text [read $file]
@@ -55,32 +53,6 @@ proc unit_cell {l} {
 # drawn shapes by layer and net, checked for spacing to other nets
 array set spacing {m1 28 m2 28}
 array set drawn {m1 {} m2 {}}
-
-proc shape {layer net x0 y0 x1 y1} {
-    global drawn spacing
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    set s $spacing($layer)
-    foreach item $drawn($layer) {
-        lassign $item other a b c d
-        if {$other eq $net} continue
-        if {$x0 < $c + $s && $a < $x1 + $s && $y0 < $d + $s && $b < $y1 + $s} {
-            error "$layer $net \[$x0 $y0 $x1 $y1\] too close to $item"
-        }
-    }
-    lappend drawn($layer) [list $net $x0 $y0 $x1 $y1]
-    paint_box $layer $x0 $y0 $x1 $y1
-}
-
-proc via1 {net x y} {
-    shape m1 $net [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    shape m2 $net [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-
-proc mcon {x y} {
-    paint_box mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-}
 
 # p half from the row end to the centre: every resistor's centroid on the middle of the half, as
 # near as its count allows, no two units of one resistor side by side, and of those orders the
@@ -148,7 +120,7 @@ proc interleave {counts end} {
     return $search(order)
 }
 
-read_schematic [file join $root spice $block.spice]
+read_units [file join $root spice $block.spice]
 dict for {name units} $chains {
     dict for {index unit} $units {unit_cell [lindex $unit 2]}
 }
