@@ -8,7 +8,7 @@ PLOTS ?= drift trim noise responses
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff sim macro-trim stepcheck noise-split clean layout lef antenna layout-png crossings crossings-schematic datasheet datasheet-plots
+.PHONY: all venv test signoff sim macro-trim filter4 stepcheck noise-split clean layout lef antenna layout-png crossings crossings-schematic datasheet datasheet-plots
 
 all: test signoff
 
@@ -93,6 +93,10 @@ layout-png: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds 
 # trim search on the flat macro at the corners that ci leaves out for time
 macro-trim: venv layout
 	signoff sim signoff/macro.toml trim --corner ss,ff,ss_lowrc,ff_highrc --out build/macro-trim
+
+# the fourth order's sign-off, not yet run by CI (signoff/pending)
+filter4: venv layout
+	signoff run benches/filter4.toml
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: venv layout

@@ -214,3 +214,10 @@ Free-place searches in the layout scripts
 -----------------------------------------
 
 The amp's script moved an m3 column to the nearest free place when the wanted one was taken, and the bank's script moved each switch riser right until it was clear. Both searches were replaced by the places they found, which a print of every move showed to be two amp columns (steer and steerref in the input row's gaps, 1.1 um off the middle) and no bank riser. The drawn amp and bank pass DRC and LVS with the places written out.
+
+Trim runs past signoff's time-out in CI
+---------------------------------------
+
+The first ``.ci/run`` with the macro's configuration ran ``signoff/filter.toml`` and ``signoff/macro.toml`` side by side, each on every core, so sixteen simulations shared eight cores. All ten trim runs (five corners each, binary search) were still going after signoff's 30 minutes and gave no figure, so both configurations failed their trim and code rows, and CI took 39 minutes. Every other row passed.
+
+Fix: the trim search now starts at the design code and predicts the code from that capture, which takes two to four 2.0 MHz captures in place of five or six. The macro's configuration runs its trim at tt alone, and ``make macro-trim`` runs the other four corners outside CI. ``.ci/run`` gives each configuration that runs beside another a share of the cores (``-j``), so that no run waits on a shared core.

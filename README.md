@@ -109,7 +109,42 @@ The model in `model/` solves the biquad of `spice/network.spice` by nodal analys
 
 ## Trim procedure
 
-The tester drives 1 Vppd through 1 kΩ and fits a sine at the known frequency over whole periods after settling. It measures the gain at 100 kHz first and rejects the part outside 0 ± 0.3 dB. Each gain at 2.0 MHz is then taken relative to it, and a binary search on the code (more code, more capacitance, lower corner) finds the two codes either side of -3.01 dB and keeps the nearer. At the ends of the range it may stop on code 0 or 31 without a crossing. The part passes only if its final relative gain lies between -3.28 and -2.76 dB, a corner of 1.94 to 2.06 MHz. A missing, empty, short, clipped (within 0.1 V of a rail, or a fit residual above 2% of the tone) or non-finite capture raises an error.
+The tester drives 1 Vppd through 1 kΩ and fits a sine at the known frequency over whole periods after settling. It measures the gain at 100 kHz first and rejects the part outside 0 ± 0.3 dB. Each gain at 2.0 MHz is then taken relative to it. The first 2.0 MHz capture is at the design code (12). Its gain, with the slope of a Butterworth response near -3 dB and the known step of about 1.7% per code, predicts the code, and further captures at the predicted code and its neighbours find the two adjacent codes either side of -3.01 dB (more code, more capacitance, lower corner) and keep the nearer. Where a capture shows that the prediction was off, the next prediction takes the step per code that the last two captures show, and the search bisects what is left if the gains do not fall with the code. It never captures a code twice. At the ends of the range it may stop on code 0 or 31 without a crossing. The part passes only if its final relative gain lies within the ±3% corner of a Butterworth response of the filter's order, -10·log10(1 + (2.0 MHz/f)^(2n)) at 1.94 and 2.06 MHz, which is -3.28 to -2.76 dB for the second order and -3.57 to -2.53 dB for the fourth. A missing, empty, short, clipped (within 0.1 V of a rail, or a fit residual above 2% of the tone) or non-finite capture raises an error.
+
+For every response that falls with the code the search keeps the code that a binary search keeps. `tests/test_search_captures.py` compares both on 312 synthetic responses of both orders, with predictions off by up to two codes either way, steps per code of 1.2 to 2.5% and both ends of the range, and a response with two crossings is the one case where they differ. On the transistor filter it takes two to four 2.0 MHz captures (2 at tt and ff_highrc, 4 at ss_lowrc, trim bench), against five or six for a binary search, so the tester takes three to five captures per part. A response that does not fall with the code can take more captures than a binary search (7 for a flat one).
+
+## Fourth order
+
+The fourth-order filter `filter4` (`spice/filter4.spice`) has the pins and operating conditions of the second order and takes the same code and trim procedure (order 4). It cascades two Tow-Thomas biquads of the same drawn leaves, with all eight banks on the one code, so both sections move together with the code.
+
+```
+ inp ─► biquad A (Q 1.3066) ─► midp/midn ─► biquad B (Q 0.5412) ─► out
+        A1a, A2a, network_a                  A1b, A2b, network_b
+        resistors_a: R1 = R − 1 kΩ           resistors_b: R1 = R
+   bias4: iref ─► ib1..ib4        d[4:0] ─► 8 banks
+```
+
+The high-Q section comes first, so the low-Q section filters its peaked noise. R2 = R3 = R = 8.085 kΩ in both rows. Each Rq is set for 1/Q_set = 1/Q + 0.081 (Rq = 1.1815·R and 0.5185·R), which carries the amps' excess phase that the second order's own peaking shows (0.054 dB, Q about 0.75 for 0.707). Without that term biquad A's Q rises and the response peaks 0.29 dB at tt. `resistors_a`, `resistors_b` and `bias4` are drawn by `layout/resistors.tcl` and `layout/bias.tcl` from their own netlists and signed off alone (`signoff/resistors_a.toml`, `signoff/resistors_b.toml`, `signoff/bias4.toml`). The fourth order has its own code map, `benches/code4.spice` (12 at typical, 0 at high and 31 at low passives).
+
+Its configuration, `benches/filter4.toml` (kind models, every leaf extracted, corners tt, ss_lowrc and ff_highrc), is not yet run by CI and is not signed off. Its benches take about 75 CPU minutes, more than CI's 30 minutes allow beside the second order, and the attenuation row misses at ss_lowrc. `signoff/pending` holds it. `make filter4` runs it. The figures below are from `signoff sim` of each bench at each corner of that configuration, every leaf extracted. No figure comes from the model, which does not cover the fourth order yet, and the fourth order has no drawn top and no datasheet section yet.
+
+| Row (project's) | Limit | tt | ss_lowrc | ff_highrc |
+|---|---|---|---|---|
+| Corner at the design code 12 | 1.94 to 2.06 MHz | 1.9963 MHz | | |
+| Trim code and trimmed corner at 27 C | 1.94 to 2.06 MHz | code 12, 1.9965 MHz | not run to the end | not run to the end |
+| In-loop phase margin, worst of four amps | at least 55 deg | 69.0 deg | 63.5 deg | not run |
+| Common-mode loop margin, worst of four amps | at least 45 deg | 64.9 deg | 59.6 deg | not run |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.007 dB | -0.231 dB | not run |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.024 mV, 4.26 mV over ten mismatch samples | 0.062 mV | not run |
+| Attenuation at 4.0 MHz | at least 23 dB | 24.19 dB | 22.92 dB (missed) | 25.96 dB |
+| Peaking above the 100 kHz gain | at most 0.2 dB | 0.019 dB | 0.001 dB | 0.102 dB |
+| HD3, 1 Vppd at 500 kHz, output | at most -60 dBc | -99.8 dBc | not run | not run |
+| HD3 of the middle node at its largest gain | at most -60 dBc | -83.8 dBc at 1.67 MHz | -90.9 dBc | -77.7 dBc |
+| Output noise, 10 kHz to 2 MHz at 85 C | at most 150 µVrms | 127.0 µVrms | 124.6 µVrms | 129.4 µVrms |
+| Supply current, idle | at most 6 mA at tt | 4.99 mA | | |
+| Start-up, every amp within 20 mV | at most 10 µs | 4.34 µs | 3.39 µs | not run |
+
+The attenuation at ss_lowrc is taken at -40 C, where the corner of the part trimmed at 27 C stands at 2.028 MHz and the section Q sits lowest (0.001 dB of peaking), so 4.0 MHz is less than twice the corner. This is the first attempt at the row. The trim search took two 2.0 MHz captures at tt.
 
 ## Set-up
 
