@@ -1,7 +1,7 @@
 PauBasebandTrim datasheet
 =========================
 
-PauBasebandTrim is a fully differential second-order Butterworth low-pass filter (Q = 0.707) for the baseband of a low-IF receiver, placed as a hard macro on SKY130 (sky130A). It is an active-RC Tow-Thomas biquad with two identical two-stage OTAs. Each OTA returns its Miller capacitors through the common-gate cascode of its first stage (Ahuja compensation). The input pair drains into the source of that cascode, so the amp is the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers", and its gain keeps a right-half-plane zero at 249 to 308 MHz (model bench in the filter sign-off, extracted amp), three or more times the loop crossovers of 48 to 77 MHz. Each of the four integrator capacitors carries a 5-bit binary bank, and one shared code on pins trims the -3 dB corner to 2.0 MHz in production.
+PauBasebandTrim is a fully differential second-order Butterworth low-pass filter (Q = 0.707) for the baseband of a low-IF receiver, placed as a hard macro on SKY130 (sky130A). It is an active-RC Tow-Thomas biquad with two identical two-stage OTAs. Each OTA returns its Miller capacitors through the common-gate cascode of its first stage (Ahuja compensation). The input pair drains into the source of that cascode, so the amp is the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers", and its gain keeps a right-half-plane zero at 243 to 307 MHz (model bench in the filter sign-off, every leaf extracted), three or more times the loop crossovers of 47 to 76 MHz. Each of the four integrator capacitors carries a 5-bit binary bank, and one shared code on pins trims the -3 dB corner to 2.0 MHz in production.
 
 ::
 
@@ -137,7 +137,8 @@ Results
 
 Each figure below names its source and the run that made it. The sources are:
 
-- Extracted leaves. The amp, the capacitor banks, the resistors and the bias tree are each extracted from their layouts (capacitance only). The levels above them are schematics, with no estimate yet of the wiring between the leaves.
+- Extracted leaves. The amp, the capacitor banks, the resistors and the bias tree are each extracted from their layouts (capacitance only). The levels above them are schematics. The loop bench adds the capacitance that the drawn top puts on the nets between the leaves.
+- Flat-extracted macro. The whole macro, drawn and extracted flat, in ``signoff/macro.toml``: the corner and the trimmed corner at tt, the peaking, the passband gain, the common-mode error and the noise (README, Results).
 - Extracted amp. The amp alone, extracted, in its own sign-off.
 - Model. The Python model of errors and noise, fed from block simulations.
 
@@ -164,14 +165,14 @@ The verdicts of every sign-off are given in the README.
      - Run
    * - Corner at the design code 12, typical
      - 1.94 to 2.06 MHz
-     - 2.0026 MHz
+     - 2.0067 MHz
      - tt
      - met
      - extracted leaves
      - filter sign-off
    * - Corner after trim at 27 C
      - 1.94 to 2.06 MHz
-     - 1.9739 to 2.0159 MHz
+     - 1.9883 to 2.0134 MHz
      - ff_highrc, ss_lowrc
      - met
      - extracted leaves
@@ -185,35 +186,35 @@ The verdicts of every sign-off are given in the README.
      - filter sign-off
    * - Corner after trim, -40 to 85 C and 1.62 to 1.98 V
      - none
-     - -5.46 to +4.96% of 2.0 MHz
+     - -3.78 to +3.68% of 2.0 MHz
      - ff_highrc, ss_lowrc
      - recorded
-     - extracted amp
+     - extracted leaves
      - drift sweep
    * - OTA1 in-loop phase margin
      - at least 55 deg
-     - 69.4 deg
+     - 69.0 deg
      - ss_lowrc
      - met
      - extracted leaves
      - filter sign-off
    * - OTA2 in-loop phase margin
      - at least 55 deg
-     - 63.7 deg
+     - 63.3 deg
      - ss_lowrc
      - met
      - extracted leaves
      - filter sign-off
    * - OTA1 common-mode loop phase margin
      - at least 45 deg
-     - 61.7 deg
+     - 61.1 deg
      - ss_lowrc
      - met
      - extracted leaves
      - filter sign-off
    * - OTA2 common-mode loop phase margin
      - at least 45 deg
-     - 60.1 deg
+     - 59.6 deg
      - ss_lowrc
      - met
      - extracted leaves
@@ -227,21 +228,21 @@ The verdicts of every sign-off are given in the README.
      - filter sign-off
    * - Differential gain margin in the filter
      - none
-     - 8.4 to 10.7 dB
+     - 8.6 to 10.7 dB
      -
      - recorded
      - extracted leaves
      - filter sign-off
    * - Amp phase margin in an integrator, amp alone
      - at least 55 deg
-     - 65.8 deg
+     - 65.4 deg
      - ff
      - met
      - extracted amp
      - amp sign-off
    * - Output common-mode error, 1 Vppd
      - at most 20 mV
-     - 0.08 mV
+     - 0.09 mV
      - ss
      - met
      - extracted leaves
@@ -255,7 +256,7 @@ The verdicts of every sign-off are given in the README.
      - filter sign-off
    * - Passband gain at 100 kHz, from the source
      - 0 ± 0.3 dB
-     - -0.203 dB
+     - -0.210 dB
      - ss_lowrc
      - met
      - extracted leaves
@@ -269,7 +270,7 @@ The verdicts of every sign-off are given in the README.
      - filter sign-off
    * - Output noise, 10 kHz to 2 MHz at 85 C, estimated from .noise
      - at most 150 uVrms (stretch 100)
-     - 99.9 uVrms
+     - 99.2 uVrms
      - ss
      - met, stretch met
      - extracted leaves
@@ -283,7 +284,7 @@ The verdicts of every sign-off are given in the README.
      - filter sign-off
    * - Start-up, output common mode within 20 mV of ``vcm``
      - at most 10 us
-     - 4.72 us
+     - 4.90 us
      - ff_highrc
      - met
      - extracted leaves
@@ -297,7 +298,7 @@ The verdicts of every sign-off are given in the README.
      - filter sign-off
    * - Model corner against the transistors, at the trim code
      - at most 2%
-     - 0.094%
+     - 0.474%
      - ss
      - met
      - model against extracted leaves
@@ -317,7 +318,7 @@ The verdicts of every sign-off are given in the README.
      - model
      - filter sign-off
 
-The noise stretch goal of 100 uVrms is met at every corner (94.9 to 99.9 uVrms), with 0.1% to spare at ss. ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise on the transistor netlist.
+The noise stretch goal of 100 uVrms is met at every corner (93.8 to 99.2 uVrms), with 0.8% to spare at ss. ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise on the transistor netlist.
 
 Drift of the trimmed corner
 ---------------------------
@@ -592,19 +593,19 @@ The model (``model/``) solves the biquad by nodal analysis with each amp as its 
      - Zero
      - Input capacitance
    * - OTA1
-     - 66.2 dB
-     - 34.5 kHz
-     - 265 MHz
-     - +288 MHz
+     - 66.7 dB
+     - 32.5 kHz
+     - 263 MHz
+     - +287 MHz
      - 1506 fF
    * - OTA2
-     - 71.7 dB
-     - 18.5 kHz
-     - 243 MHz
-     - +286 MHz
+     - 72.2 dB
+     - 17.5 kHz
+     - 241 MHz
+     - +285 MHz
      - 1509 fF
 
-The zero lies in the right half plane at every corner of the filter sign-off (249 to 308 MHz), as equation (38) of Appendix B of the reference above gives for the folded arrangement. The left-half-plane zero of that equation does not show below 200 MHz.
+The zero lies in the right half plane at every corner of the filter sign-off (243 to 307 MHz), as equation (38) of Appendix B of the reference above gives for the folded arrangement. The left-half-plane zero of that equation does not show below 200 MHz.
 
 Layout
 ------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, M1 and M2 from building the model and the datasheet, V1 to V5 and N1 from the review of the quieter filter, L1 to L6 from drawing the bank, the resistors and the bias tree, and F1 to F4 from the fourth order. Status gives the figures of the last release run (``signoff run signoff/filter.toml --release``, amp extracted from its layout, bias, banks and resistors as schematics, five corners), unless it names another run. Drawing the other leaves (L1 to L5, ``.ci/run`` with every leaf extracted) moved the margins by 0.1 degrees or less, the trimmed corner as L1 gives, the passband gain to -0.203 dB, HD3 to -92.6 dBc, the noise to 99.9 uVrms at ss and the mismatch CM error to 2.6 mV.
+The plan of the filter was read against the specification before any circuit was drawn, and each fault below was shown by a worked case. The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it. Cases R1 to R4 come from the plan, C1 from the first runs of the benches, D1 to D6 from a review of the first cut on transistors, E1 from the first run on the extracted amp, M1 and M2 from building the model and the datasheet, V1 to V5 and N1 from the review of the quieter filter, L1 to L6 from drawing the bank, the resistors and the bias tree, and F1 to F4 from the fourth order. Status gives the figures of the last release run (``signoff run signoff/filter.toml --release``, amp extracted from its layout, bias, banks and resistors as schematics, five corners), unless it names another run. Drawing the other leaves and the top (L1 to L6, ``.ci/run`` of this revision with every leaf extracted and the top's wire loads in the loop bench) moved the margins by 0.5 degrees or less, the trimmed corner as L1 gives, the passband gain to -0.210 dB, HD3 to -92.6 dBc, the noise to 99.2 uVrms at ss and the mismatch CM error to 2.6 mV.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ The plan of the filter was read against the specification before any circuit was
      - moderate
      - The eight fixed plates went from 21.5 to 21.33 um, so the extracted bank at code 12 holds 9.469 pF against the schematic's 9.466 pF. Top-plate contacts are narrow strips, because full-plate contacts made Magic count the metal 4 over each bottom plate as 350 fF between sum and out.
      - row code_typical and the two other code rows, trim bench at the passive crossings
-     - Met with every leaf extracted: codes 12, 0 and 31. The trim ends 1.83% inside the window at ss_lowrc and 1.98 V (2.0224 MHz) and 1.75% inside at ff_highrc and 1.62 V (1.9739 MHz), against 0.82% and 0.81% before the leaves were drawn (trim bench, ``signoff sim``).
+     - Met with every leaf extracted: codes 12, 0 and 31. The trim ends 1.95% inside the window at ss_lowrc and 1.98 V (2.0198 MHz) and 2.49% inside at ff_highrc (1.9883 MHz), against 0.82% and 0.81% before the leaves were drawn (trim bench at the crossings, ``benches/crossings.sh``).
    * - L2
      - The switch well junction (p-well on sum over the deep n-well at vdd) cannot be the kit's diode: with its area in um2 the series resistance falls to 3.75 pOhm (2.7e11 S on sum), with the area in m2 the capacitance falls to 2e-20 F, and Magic does not extract the diode, so LVS could not match it. A plain capacitor fails LVS as an ideal element.
      - moderate
@@ -180,7 +180,7 @@ The plan of the filter was read against the specification before any circuit was
      - moderate
      - R2 = R3 = 8.085 kOhm in both rows, with R1 and Rq following, and the fourth order's own code map ``benches/code4.spice``. At code 12 and tt the corner is 1.9963 MHz, and at 27 C the ends of the range stand at 1.9965 MHz (ss_lowrc, code 31) and 1.9809 MHz (ff_highrc, code 0).
      - rows main_tt, trimmed_corner and the code rows of ``benches/filter4.toml``
-     - Met at tt: the trim chooses code 12 and ends at 1.9965 MHz. The trim at ss_lowrc and ff_highrc was not run to the end.
+     - Met at tt and ff_highrc: the trim chooses code 12 and ends at 1.9965 MHz, and code 0 and 1.9811 MHz. The trim at ss_lowrc was stopped for time after four captures.
    * - F3
      - The trim bench was the long pole of CI, and the first CI with the flat macro ran past signoff's 30-minute time-out on every trim (Design failures, Trim runs past signoff's time-out in CI).
      - moderate

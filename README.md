@@ -1,6 +1,6 @@
 # PauBasebandTrim
 
-PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF radio receiver. It is a fully differential second-order Butterworth low-pass filter (Q = 0.707) built as an active-RC Tow-Thomas biquad, and production trim sets its -3 dB corner to 2.0 MHz with a 5-bit code on pins. Each of its two OTAs is a two-stage amplifier whose Miller capacitors return through the common-gate cascode of the first stage (Ahuja compensation). The input pair drains into that cascode's source, which makes the amp the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers". Its gain keeps a right-half-plane zero, at 249 to 308 MHz, three or more times the loop crossovers.
+PauBasebandTrim is a hard macro on SKY130 (sky130A) for the baseband of a low-IF radio receiver. It is a fully differential second-order Butterworth low-pass filter (Q = 0.707) built as an active-RC Tow-Thomas biquad, and production trim sets its -3 dB corner to 2.0 MHz with a 5-bit code on pins. Each of its two OTAs is a two-stage amplifier whose Miller capacitors return through the common-gate cascode of the first stage (Ahuja compensation). The input pair drains into that cascode's source, which makes the amp the folded arrangement of Section II-C of "Miller Compensation Using Current Buffers in Fully Differential CMOS Two-Stage Operational Amplifiers". Its gain keeps a right-half-plane zero, at 243 to 307 MHz, three or more times the loop crossovers.
 
 The macro has no logic. The trim code is static on pins and the trim search runs on the tester, so there is no logic testbench, reset test or digital flow, and signoff reports its logic checks as not applicable. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -16,44 +16,57 @@ The macro has no logic. The trim code is static on pins and the trim search runs
 
 ## Results
 
-Every figure below is from the `signoff run` of each configuration in `.ci/run` on a clean clone of this revision. Every leaf (amp, capacitor bank, resistors and bias tree) is extracted from its layout (capacitance only), and the levels above them, `network` and `filter`, are schematics with no estimate yet of the wiring between the leaves. The model rows compare the Python model, fed from block runs of the same netlists, with the transistor filter. Each figure is the worst of five corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), and the passive crossings ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). Each corner runs at the code that the 27 C trim chooses for its passives (0 high, 12 typical, 31 low).
+Every figure below is from the `signoff run` of each configuration in `.ci/run` on a clean clone of this revision. In `signoff/filter.toml` every leaf (amp, capacitor bank, resistors and bias tree) is extracted from its layout (capacitance only), and the levels above them, `network` and `filter`, are schematics. The loop bench adds the capacitance that the drawn top puts on the nets between the leaves (`spice/wiring.spice`). The rows of `signoff/macro.toml` run on the whole macro extracted flat. The model rows compare the Python model, fed from block runs of the same netlists, with the transistor filter. Each figure is the worst of five corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), and the passive crossings ss_lowrc (ss, 1.62 V, -40 C, low) and ff_highrc (ff, 1.98 V, 85 C, high). Each corner runs at the code that the 27 C trim chooses for its passives (0 high, 12 typical, 31 low).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0026 MHz | tt | extracted leaves | met |
-| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9739 to 2.0159 MHz | ff_highrc, ss_lowrc | extracted leaves | met |
-| OTA1 in-loop phase margin | at least 55 deg | 69.4 deg | ss_lowrc | extracted leaves | met |
-| OTA2 in-loop phase margin | at least 55 deg | 63.7 deg | ss_lowrc | extracted leaves | met |
-| OTA1 common-mode loop phase margin | at least 45 deg | 61.7 deg | ss_lowrc | extracted leaves | met |
-| OTA2 common-mode loop phase margin | at least 45 deg | 60.1 deg | ss_lowrc | extracted leaves | met |
-| Output common-mode error, 1 Vppd | at most 20 mV | 0.08 mV | ss | extracted leaves | met |
+| Corner at the design code, typical | 1.94 to 2.06 MHz | 2.0067 MHz | tt | extracted leaves | met |
+| Corner after trim at 27 C | 1.94 to 2.06 MHz | 1.9883 to 2.0134 MHz | ff_highrc, ss_lowrc | extracted leaves | met |
+| OTA1 in-loop phase margin | at least 55 deg | 69.0 deg | ss_lowrc | extracted leaves, top's wire loads | met |
+| OTA2 in-loop phase margin | at least 55 deg | 63.3 deg | ss_lowrc | extracted leaves, top's wire loads | met |
+| OTA1 common-mode loop phase margin | at least 45 deg | 61.1 deg | ss_lowrc | extracted leaves, top's wire loads | met |
+| OTA2 common-mode loop phase margin | at least 45 deg | 59.6 deg | ss_lowrc | extracted leaves, top's wire loads | met |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.09 mV | ss | extracted leaves | met |
 | Output common-mode error, 10 mismatch samples | at most 20 mV | 2.6 mV | tt | extracted leaves | met |
-| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.203 dB | ss_lowrc | extracted leaves | met |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.210 dB | ss_lowrc | extracted leaves | met |
 | HD3, 1 Vppd at 500 kHz | at most -60 dBc (stretch -70) | -92.6 dBc | ff_highrc | extracted leaves | met, stretch met |
-| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 99.9 µVrms | ss | extracted leaves | met, stretch met |
+| Output noise, 10 kHz to 2 MHz at 85 C, from .noise | at most 150 µVrms (stretch 100) | 99.2 µVrms | ss | extracted leaves | met, stretch met |
 | Supply current, idle | at most 3 mA at tt | 2.51 mA | tt | extracted leaves | met |
-| Start-up, common mode within 20 mV | at most 10 µs | 4.72 µs | ff_highrc | extracted leaves | met |
+| Start-up, common mode within 20 mV | at most 10 µs | 4.90 µs | ff_highrc | extracted leaves | met |
 | Input-pair headroom at 1.62 V, ss, -40 C | at least 50 mV | 140 mV | ss | extracted leaves | met |
 | Trim code (project rows) | 12 at tt, 0 at high and 31 at low passives | 12, 0, 31 | | extracted leaves | met |
-| Amp phase margin in an integrator, amp alone | at least 55 deg | 65.8 deg | ff | extracted amp | met |
-| Model corner against the transistors, at the trim code | at most 2% | 0.094% | ss | model against extracted leaves | met |
+| Amp phase margin in an integrator, amp alone | at least 55 deg | 65.4 deg | ff | extracted amp | met |
+| Model corner against the transistors, at the trim code | at most 2% | 0.474% | ss | model against extracted leaves | met |
 | Smallest fall of the model's corner from one code to the next (project row) | at least 0.5% | 1.201% | ss_lowrc | model | met |
 | Largest fall of the model's corner from one code to the next (project row) | at most 3% | 2.522% | ss_lowrc | model | met |
+| Resistor ratios over ten mismatch samples (project row) | at most 0.55% | 0.247% | tt | extracted resistors | met |
+| Corner at the design code, typical (project row) | 1.94 to 2.06 MHz | 2.0056 MHz | tt | flat-extracted macro | met |
+| Corner after trim at 27 C and its code (project rows) | 1.94 to 2.06 MHz, code 12 | 2.0061 MHz, code 12 | tt | flat-extracted macro | met |
+| Peaking above the 100 kHz gain (project row) | at most 0.2 dB | 0.078 dB | ff_highrc | flat-extracted macro | met |
+| Passband gain at 100 kHz (project row) | 0 ± 0.3 dB | -0.210 dB | ss_lowrc | flat-extracted macro | met |
+| Output common-mode error, 1 Vppd (project row) | at most 20 mV | 0.09 mV | ss | flat-extracted macro | met |
+| Output noise at 85 C (project rows) | at most 150 µVrms (stretch 100) | 99.2 µVrms | ss | flat-extracted macro | met, stretch met |
 
-The loop-gain crossovers lie at 47 to 76 MHz and the differential gain margins at 8.4 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (94.9 to 99.9 µVrms), with 0.1% to spare at ss. The noise came down from 138.8 µVrms with the network impedance halved and quieter amp loads and input pair, which cost about 4 degrees of differential margin, 2 dB of gain margin and 2.6 µs of start-up against the previous design (datasheet, Output noise density). The model now reads the corner up to 0.094% off the transistors, against 0.015% with the bank and resistors as schematics. Its resistors are the kit's devices without the wiring of the drawn row, which is the likely cause. The two effects were not separated.
+The loop-gain crossovers lie at 47 to 76 MHz and the differential gain margins at 8.6 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (93.8 to 99.2 µVrms), with 0.8% to spare at ss, on the leaves and on the flat macro alike. The resistor units of 5.73 µm, which meet the ratio row, cost 0.25 µVrms of noise at ss, and the node-A sinks' larger degeneration took back 1.0 µVrms (design review L6). The model now reads the corner up to 0.47% off the transistors, against 0.094% with the resistor units of 1.41 µm. It carries the resistors' values but not their capacitance to the substrate, which is about fifteen times larger at 5.73 µm.
 
-`.ci/run` on a clean clone of this revision, with an empty HOME, passed in 18 to 19 minutes on 8 cores in its last two runs, with the same figures as the run that the table above is taken from. Its last lines:
+`make macro-trim` runs the trim on the flat macro at the other four corners, outside CI for its time. Its run on this design (before the layout procedures were shared, every drawing identical since) gave code 31 and 2.0124 MHz at ss_lowrc and code 0 and 1.9869 MHz at ff_highrc, with the binary search of the previous trim procedure. ss and ff were not run on the flat macro.
+
+`.ci/run` on a clean clone of this revision, with an empty HOME and a read-only copy of the shared folder beside it, passed in 23.4 minutes on 8 cores. Its last lines:
 
 | Configuration | Last line |
 |---|---|
-| tests | `190 passed` |
+| tests | `426 passed` |
 | signoff/amp.toml | `SIGNOFF PASS amp: 6 passed; not applicable: lef, rebuilt, goals` |
 | signoff/bias.toml | `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults` |
+| signoff/bias4.toml | `SIGNOFF PASS bias4: 5 passed; not applicable: lef, rebuilt, goals, faults` |
 | signoff/capbank.toml | `SIGNOFF PASS capbank: 6 passed; not applicable: lef, rebuilt, goals` |
 | signoff/filter.toml | `SIGNOFF PASS filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
-| signoff/resistors.toml | `SIGNOFF OPEN resistors (not signed off): 4 passed; open: spec; not applicable: lef, rebuilt, goals, faults` |
+| signoff/macro.toml | `SIGNOFF PASS macro: 6 passed; not applicable: rebuilt, goals, faults` |
+| signoff/resistors.toml | `SIGNOFF PASS resistors: 5 passed; not applicable: lef, rebuilt, goals, faults` |
+| signoff/resistors_a.toml | `SIGNOFF PASS resistors_a: 5 passed; not applicable: lef, rebuilt, goals, faults` |
+| signoff/resistors_b.toml | `SIGNOFF PASS resistors_b: 5 passed; not applicable: lef, rebuilt, goals, faults` |
 
-The resistors' ratio row is open: over ten mismatch samples the worst ratio error is 1.47% against 0.55% (design review L3). `signoff/pending`, which CI prints, holds that row alone. With it open, no release run was made of this revision. The last release runs, of the previous revision with only the amp drawn, ended `SIGNOFF PASS` for both the filter and the amp.
+`signoff/pending`, which CI prints, holds the fourth order alone (section Fourth order). No release run was made of this revision. The last release runs, of an earlier revision with only the amp drawn, ended `SIGNOFF PASS` for both the filter and the amp.
 
 ## Layout
 
@@ -65,6 +78,8 @@ Every leaf is drawn by a short Magic script from the kit's device generators and
 | capbank | layout/capbank.tcl | signoff/capbank.toml | 21,612 µm² | capacitance at code 31 over code 0, at least 1.654 |
 | resistors | layout/resistors.tcl | signoff/resistors.toml | 12,824 µm² | worst of Rq/R2, R3/R2 and R1/R3 over ten mismatch samples, at most 0.55% |
 | bias | layout/bias.tcl | signoff/bias.toml | 1,257 µm² | each output current against twice iref, within 5% |
+| resistors_a, resistors_b (fourth order) | layout/resistors_a.tcl, resistors_b.tcl, through layout/resistors.tcl | signoff/resistors_a.toml, signoff/resistors_b.toml | 13,460 and 11,625 µm² | ratio errors as the resistors' row, at most 0.55% |
+| bias4 (fourth order) | layout/bias4.tcl, through layout/bias.tcl | signoff/bias4.toml | 2,086 µm² | each of four outputs against twice iref, within 5% |
 | filter (macro) | layout/filter.tcl | signoff/macro.toml | 308,585 µm² (508 × 607.45 µm) | corner, trimmed corner, trim codes, peaking, passband gain, common-mode error and noise on the flat extraction |
 
 The amp's extraction puts about 105 fF on each node A, 243 fF on each node B and 171 fF on each output. The bank's extraction puts about 104 fF from `sum` to `vdd`, the switch well's junction, which Magic reads about three times lower than the kit's diode model gives. The bank's fixed plates are 21.33 µm so that its extraction holds the schematic's capacitance at code 12. The resistor units are 5.73 µm wide, because at 1.41 µm the kit's mismatch of the contact heads gave ratio errors of up to 1.47% against 0.55% (Design review, L3).
@@ -131,7 +146,7 @@ Its configuration, `benches/filter4.toml` (kind models, every leaf extracted, co
 | Row (project's) | Limit | tt | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
 | Corner at the design code 12 | 1.94 to 2.06 MHz | 1.9963 MHz | | |
-| Trim code and trimmed corner at 27 C | 1.94 to 2.06 MHz | code 12, 1.9965 MHz | not run to the end | not run to the end |
+| Trim code and trimmed corner at 27 C | 1.94 to 2.06 MHz | code 12, 1.9965 MHz | stopped after four captures (codes 12, 21, 23, 30) | code 0, 1.9811 MHz |
 | In-loop phase margin, worst of four amps | at least 55 deg | 69.0 deg | 63.5 deg | not run |
 | Common-mode loop margin, worst of four amps | at least 45 deg | 64.9 deg | 59.6 deg | not run |
 | Passband gain at 100 kHz | 0 ± 0.3 dB | -0.007 dB | -0.231 dB | not run |
@@ -144,7 +159,7 @@ Its configuration, `benches/filter4.toml` (kind models, every leaf extracted, co
 | Supply current, idle | at most 6 mA at tt | 4.99 mA | | |
 | Start-up, every amp within 20 mV | at most 10 µs | 4.34 µs | 3.39 µs | not run |
 
-The attenuation at ss_lowrc is taken at -40 C, where the corner of the part trimmed at 27 C stands at 2.028 MHz and the section Q sits lowest (0.001 dB of peaking), so 4.0 MHz is less than twice the corner. This is the first attempt at the row. The trim search took two 2.0 MHz captures at tt.
+The attenuation at ss_lowrc is taken at -40 C, where the corner of the part trimmed at 27 C stands at 2.028 MHz and the section Q sits lowest (0.001 dB of peaking), so 4.0 MHz is less than twice the corner. This is the first attempt at the row. The trim search took two 2.0 MHz captures at tt. At ss_lowrc, where the answer lies at the end of the range, its prediction from the slope near -3 dB falls short for the fourth order, and it had taken four captures without reaching code 31 when the run was stopped for time. Each fourth-order trim run took 14 to 19 minutes on a shared machine.
 
 ## Set-up
 
@@ -191,6 +206,10 @@ The filter's rows run on the drawn leaves and the macro's rows on the whole macr
 | spice/resistors.spice | the eight integrator resistors as units in series, with two end dummies, typed out by spice/resistors.py |
 | spice/network.spice | the resistors and the four banks of the biquad |
 | spice/wiring.spice | the capacitance that the drawn top adds to the nets between the leaves, for the loop bench |
+| spice/filter4.spice | the fourth order, its two biquads and their networks |
+| spice/resistors_a.spice, resistors_b.spice | the fourth order's resistor rows, typed out by spice/resistors.py with their design values (`*_design.spice`) |
+| spice/bias4.spice | mirror tree from iref with four outputs |
+| benches/*4.sp, benches/code4.spice, benches/filter4.toml | the fourth order's decks, code map and configuration, not yet run by CI |
 | spice/filter.spice | the macro |
 | layout/amp.tcl, capbank.tcl, resistors.tcl, bias.tcl | Magic scripts that draw each leaf from the kit's device generators, with the sizes read from its schematic, and layout/common.tcl, the procedures they share |
 | layout/filter.tcl | Magic script that places the drawn leaves and wires the macro |
