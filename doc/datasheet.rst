@@ -138,7 +138,7 @@ Results
 Each figure below names its source and the run that made it. The sources are:
 
 - Extracted leaves. The amp, the capacitor banks, the resistors and the bias tree are each extracted from their layouts (capacitance only). The levels above them are schematics. The loop bench adds the capacitance that the drawn top puts on the nets between the leaves.
-- Flat-extracted macro. The whole macro, drawn and extracted flat, in ``signoff/macro.toml``: the corner and the trimmed corner at tt, the peaking, the passband gain, the common-mode error and the noise (README, Results).
+- Flat-extracted macro. The whole macro, drawn and extracted flat, in ``signoff/macro.toml``: the corner and the trimmed corner at tt, the peaking, the passband gain, the common-mode error and the noise (README, Results). ``make macro-trim`` runs the trim on it at the other four corners, which ended at 1.9869 to 2.0124 MHz with the codes of the map.
 - Extracted amp. The amp alone, extracted, in its own sign-off.
 - Model. The Python model of errors and noise, fed from block simulations.
 

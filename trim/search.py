@@ -46,8 +46,8 @@ def butterworth_db(corner_hz, order, frequency=CORNER_HZ):
 
 
 def window(order=ORDER):
-    # rounded to 0.01 dB, the resolution that the limits have always had, so that the
-    # second order keeps its window of -3.28 to -2.76 dB
+    # rounded to 0.01 dB, the resolution of the pass limits, so that the second order keeps
+    # its window of -3.28 to -2.76 dB
     _check_order(order)
     low = butterworth_db(CORNER_HZ * (1 - WINDOW_PCT / 100), order)
     high = butterworth_db(CORNER_HZ * (1 + WINDOW_PCT / 100), order)
