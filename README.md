@@ -49,7 +49,7 @@ Every figure below is from the `signoff run` of each configuration in `.ci/run` 
 
 The loop-gain crossovers lie at 47 to 76 MHz and the differential gain margins at 8.6 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (93.8 to 99.2 µVrms), with 0.8% to spare at ss, on the leaves and on the flat macro alike. The resistor units of 5.73 µm, which meet the ratio row, cost 0.25 µVrms of noise at ss, and the node-A sinks' larger degeneration took back 1.0 µVrms (design review L6). The model now reads the corner up to 0.47% off the transistors, against 0.094% with the resistor units of 1.41 µm. It carries the resistors' values but not their capacitance to the substrate, which is about fifteen times larger at 5.73 µm.
 
-`make macro-trim` runs the trim on the flat macro at the other four corners, outside CI for its time. On this revision it chose code 0 at ss (1.9906 MHz) and ff_highrc (1.9869 MHz) and code 31 at ff (2.0113 MHz) and ss_lowrc (2.0124 MHz), the codes of the map, with two or four 2.0 MHz captures (`signoff sim signoff/macro.toml trim --corner ss,ff,ss_lowrc,ff_highrc`, 19 minutes on 4 cores beside other runs).
+`make macro-trim` runs the trim on the flat macro at the other four corners, outside CI for its time. On this revision it chose code 0 at ss (1.9906 MHz) and ff_highrc (1.9869 MHz) and code 31 at ff (2.0113 MHz) and ss_lowrc (2.0124 MHz), the codes of the map, with two or four 2.0 MHz captures (`signoff sim signoff/macro.toml trim --corner ss,ff,ss_lowrc,ff_highrc`, 11 minutes on 4 cores beside other runs).
 
 `.ci/run` on a clean clone of this revision, with an empty HOME and a read-only copy of the shared folder beside it, passed in 23.4 minutes on 8 cores. Its last lines:
 
