@@ -180,7 +180,7 @@ The plan of the filter was read against the specification before any circuit was
      - moderate
      - R2 = R3 = 8.085 kOhm in both rows, with R1 and Rq following, and the fourth order's own code map ``benches/code4.spice``. At code 12 and tt the corner is 1.9963 MHz, and at 27 C the ends of the range stand at 1.9965 MHz (ss_lowrc, code 31) and 1.9809 MHz (ff_highrc, code 0).
      - rows main_tt, trimmed_corner and the code rows of ``benches/filter4.toml``
-     - Met at tt and ff_highrc: the trim chooses code 12 and ends at 1.9965 MHz, and code 0 and 1.9811 MHz. The trim at ss_lowrc was stopped for time after four captures.
+     - Met at tt and ff_highrc: the trim chooses code 12 and ends at 1.9965 MHz, and code 0 and 1.9811 MHz. The trim at ss_lowrc passed signoff's 30-minute time-out after four 2.0 MHz captures (codes 12, 21, 23, 30), because the prediction from the slope near -3 dB falls short at the end of the range for the fourth order.
    * - F3
      - The trim bench was the long pole of CI, and the first CI with the flat macro ran past signoff's 30-minute time-out on every trim (Design failures, Trim runs past signoff's time-out in CI).
      - moderate

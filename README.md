@@ -146,20 +146,20 @@ Its configuration, `benches/filter4.toml` (kind models, every leaf extracted, co
 | Row (project's) | Limit | tt | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
 | Corner at the design code 12 | 1.94 to 2.06 MHz | 1.9963 MHz | | |
-| Trim code and trimmed corner at 27 C | 1.94 to 2.06 MHz | code 12, 1.9965 MHz | stopped after four captures (codes 12, 21, 23, 30) | code 0, 1.9811 MHz |
-| In-loop phase margin, worst of four amps | at least 55 deg | 69.0 deg | 63.5 deg | not run |
-| Common-mode loop margin, worst of four amps | at least 45 deg | 64.9 deg | 59.6 deg | not run |
-| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.007 dB | -0.231 dB | not run |
-| Output common-mode error, 1 Vppd | at most 20 mV | 0.024 mV, 4.26 mV over ten mismatch samples | 0.062 mV | not run |
+| Trim code and trimmed corner at 27 C | 1.94 to 2.06 MHz | code 12, 1.9965 MHz | past signoff's 30-minute time-out after captures at codes 12, 21, 23 and 30 | code 0, 1.9811 MHz |
+| In-loop phase margin, worst of four amps | at least 55 deg | 69.0 deg | 63.5 deg | 70.8 deg |
+| Common-mode loop margin, worst of four amps | at least 45 deg | 64.9 deg | 59.6 deg | 68.8 deg |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.007 dB | -0.231 dB | +0.156 dB |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.024 mV, 4.26 mV over ten mismatch samples | 0.062 mV | 0.022 mV |
 | Attenuation at 4.0 MHz | at least 23 dB | 24.19 dB | 22.92 dB (missed) | 25.96 dB |
 | Peaking above the 100 kHz gain | at most 0.2 dB | 0.019 dB | 0.001 dB | 0.102 dB |
-| HD3, 1 Vppd at 500 kHz, output | at most -60 dBc | -99.8 dBc | not run | not run |
+| HD3, 1 Vppd at 500 kHz, output | at most -60 dBc | -99.8 dBc | -104.9 dBc | -88.1 dBc |
 | HD3 of the middle node at its largest gain | at most -60 dBc | -83.8 dBc at 1.67 MHz | -90.9 dBc | -77.7 dBc |
 | Output noise, 10 kHz to 2 MHz at 85 C | at most 150 µVrms | 127.0 µVrms | 124.6 µVrms | 129.4 µVrms |
-| Supply current, idle | at most 6 mA at tt | 4.99 mA | | |
-| Start-up, every amp within 20 mV | at most 10 µs | 4.34 µs | 3.39 µs | not run |
+| Supply current, idle | at most 6 mA at tt | 4.99 mA | 4.52 mA | 5.30 mA |
+| Start-up, every amp within 20 mV | at most 10 µs | 4.34 µs | 3.39 µs | 4.94 µs |
 
-The attenuation at ss_lowrc is taken at -40 C, where the corner of the part trimmed at 27 C stands at 2.028 MHz and the section Q sits lowest (0.001 dB of peaking), so 4.0 MHz is less than twice the corner. This is the first attempt at the row. The trim search took two 2.0 MHz captures at tt. At ss_lowrc, where the answer lies at the end of the range, its prediction from the slope near -3 dB falls short for the fourth order, and it had taken four captures without reaching code 31 when the run was stopped for time. Each fourth-order trim run took 14 to 19 minutes on a shared machine.
+The attenuation at ss_lowrc is taken at -40 C, where the corner of the part trimmed at 27 C stands at 2.028 MHz and the section Q sits lowest (0.001 dB of peaking), so 4.0 MHz is less than twice the corner. This is the first attempt at the row. The trim search took two 2.0 MHz captures at tt. At ss_lowrc, where the answer lies at the end of the range, its prediction from the slope near -3 dB falls short for the fourth order, and after four 2.0 MHz captures without reaching code 31 the run passed signoff's 30-minute time-out (a shared machine, two runs on two cores). The trim runs at tt and ff_highrc took 14 to 19 minutes.
 
 ## Set-up
 
