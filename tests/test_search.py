@@ -8,6 +8,7 @@ from trim.search import CORNER_HZ, PASSBAND_HZ, TARGET_DB, nearer, search, slope
 from trim.tone import CaptureError, load_capture, measure_gain
 
 CASES = Path(__file__).parent / "cases"
+BAD_CAPTURES = [tuple(case) for case in json.loads((CASES / "bad_captures.json").read_text())]
 ORDERS = [(2, 12), (4, 9)]
 
 
@@ -160,15 +161,7 @@ def test_non_finite_measurement(order, design_code, bad):
 @pytest.mark.parametrize("order, design_code", ORDERS)
 @pytest.mark.parametrize(
     "name, message",
-    [
-        ("capture_missing.csv", "not found"),
-        ("capture_empty.csv", "empty"),
-        ("capture_garbled.csv", "not a number"),
-        ("capture_short.csv", "short"),
-        ("capture_clipped.csv", "clipped"),
-        ("capture_flat.csv", "not a clean sine"),
-        ("capture_nan.csv", "non-finite"),
-    ],
+    BAD_CAPTURES,
 )
 @pytest.mark.parametrize("failing", [1, 2])
 def test_bad_capture_stops_the_search(order, design_code, name, message, failing):

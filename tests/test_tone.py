@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -16,6 +17,7 @@ from trim.tone import (
 )
 
 CASES = Path(__file__).parent / "cases"
+BAD_CAPTURES = [tuple(case) for case in json.loads((CASES / "bad_captures.json").read_text())]
 
 
 def uneven_time(stop, step, seed=1):
@@ -79,15 +81,7 @@ def test_capture_file_known_answer():
 # bad captures
 @pytest.mark.parametrize(
     "name, message",
-    [
-        ("capture_missing.csv", "not found"),
-        ("capture_empty.csv", "empty"),
-        ("capture_garbled.csv", "not a number"),
-        ("capture_short.csv", "short"),
-        ("capture_clipped.csv", "clipped"),
-        ("capture_flat.csv", "not a clean sine"),
-        ("capture_nan.csv", "non-finite"),
-    ],
+    BAD_CAPTURES,
 )
 def test_bad_capture_file(name, message):
     with pytest.raises(CaptureError, match=message):
