@@ -32,6 +32,7 @@ signoff: venv layout
 	signoff run signoff/resistors_a.toml
 	signoff run signoff/resistors_b.toml
 	signoff run signoff/macro.toml
+	signoff run signoff/filter4.toml
 
 sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -94,9 +95,9 @@ layout-png: build/layout/amp.gds build/layout/bias.gds build/layout/capbank.gds 
 macro-trim: venv layout
 	signoff sim signoff/macro.toml trim --corner ss,ff,ss_lowrc,ff_highrc --out build/macro-trim
 
-# the fourth order's sign-off, not yet run by CI (signoff/pending)
+# the fourth order's sign-off alone
 filter4: venv layout
-	signoff run benches/filter4.toml
+	signoff run signoff/filter4.toml
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: venv layout

@@ -10,6 +10,9 @@ vinp srcp vcmsrc dc 0 ac 0.5 sin(0 0.25 1meg)
 vinn srcn vcmsrc dc 0 ac 0.5 180 sin(0 -0.25 1meg)
 xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter4
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save outp outn xdut.o1pa xdut.o1na xdut.midp xdut.midn xdut.o1pb xdut.o1nb vcm
@@ -35,17 +38,18 @@ let mid_peak_mhz = peak/1e6
 let mid_gain_db = top
 print mid_peak_mhz mid_gain_db
 
-* a period of whole ns nearest the peak, so that the 1 ns grid holds whole periods; at least 4 us of
-* settling, then four periods measured. the figures pass to the transient's plot as variables
-let cycle = floor(1e9/peak + 0.5)
-let settle = ceil(4000/cycle)
-let tone = 1e9/cycle
-let stop = (settle + 4)*cycle*1e-9
+* a period of whole 2 ns steps nearest the peak, so that the 2 ns grid holds whole periods; at least
+* 3 us of settling, more than ten times the slowest decay (biquad a's, 0.21 us), then two periods
+* measured. the figures pass to the transient's plot as variables
+let cycle = floor(5e8/peak + 0.5)
+let settle = ceil(1500/cycle)
+let tone = 5e8/cycle
+let stop = (settle + 2)*cycle*2e-9
 set cycle = $&cycle
 set settle = $&settle
 alter @vinp[sin] = [ 0 0.25 $&tone ]
 alter @vinn[sin] = [ 0 -0.25 $&tone ]
-tran 1n $&stop 0 1n
+tran 2n $&stop 0 2n
 linearize xdut.o1pa xdut.o1na xdut.midp xdut.midn xdut.o1pb xdut.o1nb outp outn vcm
 
 * the transient takes its own operating point
@@ -60,8 +64,8 @@ if (cm1a ge 0.02) | (cm2a ge 0.02) | (cm1b ge 0.02) | (cm2b ge 0.02)
 end
 
 let first = $settle*$cycle
-let last = ($settle + 4)*$cycle - 1
-let period = $cycle*1e-9
+let last = ($settle + 2)*$cycle - 1
+let period = $cycle*2e-9
 let t = time[first,last]
 let vd = v(xdut.midp)[first,last] - v(xdut.midn)[first,last]
 let w = 2*pi/period

@@ -167,6 +167,9 @@ xw2m41 w2m41_d w2m41_g w2m41_s w2m41_b size41
 xc2m42 xdut.xa2.b2 xdut.xa2.steer vdd vdd w2m42_d w2m42_g w2m42_s w2m42_b copy
 xw2m42 w2m42_d w2m42_g w2m42_s w2m42_b size41
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save outp outn xdut.o1p xdut.o1n vcm

@@ -23,6 +23,9 @@ vj2n a2n outn dc 0 ac 0
 ij2p 0 outp dc 0 ac 0
 ij2n 0 outn dc 0 ac 0
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save o1p o1n a1p a1n outp outn a2p a2n vcm vj1p#branch vj1n#branch vj2p#branch vj2n#branch

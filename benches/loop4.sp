@@ -35,6 +35,9 @@ vj4n a4n outn dc 0 ac 0
 ij4p 0 outp dc 0 ac 0
 ij4n 0 outn dc 0 ac 0
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save o1pa o1na a1p a1n midp midn a2p a2n o1pb o1nb a3p a3n outp outn a4p a4n vcm

@@ -6,6 +6,9 @@ PauBasebandTrim powerup: start from every node at 0 V and idle supply current
 
 xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save outp outn xdut.o1p xdut.o1n vcm vsup#branch

@@ -8,6 +8,9 @@ vinp srcp vcmsrc dc 0 ac 0.5
 vinn srcn vcmsrc dc 0 ac 0.5 180
 xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save outp outn xdut.o1p xdut.o1n vcm

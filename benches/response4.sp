@@ -8,6 +8,9 @@ vinp srcp vcmsrc dc 0 ac 0.5
 vinn srcn vcmsrc dc 0 ac 0.5 180
 xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter4
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save outp outn xdut.o1pa xdut.o1na xdut.midp xdut.midn xdut.o1pb xdut.o1nb vcm

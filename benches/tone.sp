@@ -9,21 +9,23 @@ vinp srcp vcmsrc dc 0 sin(0 0.25 100k)
 vinn srcn vcmsrc dc 0 sin(0 -0.25 100k)
 xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save outp outn xdut.o1p xdut.o1n vcm
 
-* dc state check
-op
-let cm1 = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(vcm))
-let cm2 = abs((v(outp) + v(outn))/2 - v(vcm))
+* dc state check on the transient's own operating point, its first sample, where the tone is 0 V
+tran 10n 13u 0 10n
+linearize outp outn xdut.o1p xdut.o1n vcm
+let cm1 = abs((v(xdut.o1p)[0] + v(xdut.o1n)[0])/2 - v(vcm)[0])
+let cm2 = abs((v(outp)[0] + v(outn)[0])/2 - v(vcm)[0])
 if (cm1 lt 0.02) & (cm2 lt 0.02)
-  tran 10n 30u 0 10n
-  linearize outp outn xdut.o1p xdut.o1n vcm
 
-* two whole periods after 10 us
-  let first = 1000
-  let last = 2999
+* one whole period after 3 us, more than ten times the slowest decay (the biquad's, 0.11 us)
+  let first = 300
+  let last = 1299
   let t = time[first,last]
   let vd = v(outp)[first,last] - v(outn)[first,last]
   let ins = 2*mean(vd*sin(2*pi*1e5*t))

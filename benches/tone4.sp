@@ -9,23 +9,25 @@ vinp srcp vcmsrc dc 0 sin(0 0.25 100k)
 vinn srcn vcmsrc dc 0 sin(0 -0.25 100k)
 xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 filter4
 
+* KLU: the same results as ngspice's default solver on this circuit in about half the time (not for .noise)
+.option klu
+
 .control
 set num_threads=1
 save outp outn xdut.o1pa xdut.o1na xdut.midp xdut.midn xdut.o1pb xdut.o1nb vcm
 
-* dc state check
-op
-let cm1a = abs((v(xdut.o1pa) + v(xdut.o1na))/2 - v(vcm))
-let cm2a = abs((v(xdut.midp) + v(xdut.midn))/2 - v(vcm))
-let cm1b = abs((v(xdut.o1pb) + v(xdut.o1nb))/2 - v(vcm))
-let cm2b = abs((v(outp) + v(outn))/2 - v(vcm))
+* dc state check on the transient's own operating point, its first sample, where the tone is 0 V
+tran 20n 13u 0 20n
+linearize outp outn xdut.o1pa xdut.o1na xdut.midp xdut.midn xdut.o1pb xdut.o1nb vcm
+let cm1a = abs((v(xdut.o1pa)[0] + v(xdut.o1na)[0])/2 - v(vcm)[0])
+let cm2a = abs((v(xdut.midp)[0] + v(xdut.midn)[0])/2 - v(vcm)[0])
+let cm1b = abs((v(xdut.o1pb)[0] + v(xdut.o1nb)[0])/2 - v(vcm)[0])
+let cm2b = abs((v(outp)[0] + v(outn)[0])/2 - v(vcm)[0])
 if (cm1a lt 0.02) & (cm2a lt 0.02) & (cm1b lt 0.02) & (cm2b lt 0.02)
-  tran 10n 30u 0 10n
-  linearize outp outn xdut.o1pa xdut.o1na xdut.midp xdut.midn xdut.o1pb xdut.o1nb vcm
 
-* two whole periods after 10 us
-  let first = 1000
-  let last = 2999
+* one whole period after 3 us, more than ten times the slowest decay (biquad a's, 0.21 us)
+  let first = 150
+  let last = 649
   let t = time[first,last]
   let vd = v(outp)[first,last] - v(outn)[first,last]
   let ins = 2*mean(vd*sin(2*pi*1e5*t))

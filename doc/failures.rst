@@ -221,3 +221,23 @@ Trim runs past signoff's time-out in CI
 The first ``.ci/run`` with the macro's configuration ran ``signoff/filter.toml`` and ``signoff/macro.toml`` side by side, each on every core, so sixteen simulations shared eight cores. All ten trim runs (five corners each, binary search) were still going after signoff's 30 minutes and gave no figure, so both configurations failed their trim and code rows, and CI took 39 minutes. Every other row passed.
 
 Fix: the trim search now starts at the design code and predicts the code from that capture, which takes two to four 2.0 MHz captures in place of five or six. The macro's configuration runs its trim at tt alone, and ``make macro-trim`` runs the other four corners outside CI. ``.ci/run`` gives each configuration that runs beside another a share of the cores (``-j``), so that no run waits on a shared core.
+
+Fourth order's trim past the time-out at low passives
+-----------------------------------------------------
+
+The first trim of the fourth order at ss_lowrc passed signoff's 30-minute time-out after 2.0 MHz captures at codes 12, 21, 23 and 30 (trim bench, every leaf extracted, two runs on two cores). Two causes added up. The first prediction was a straight line through -3 dB with the slope of a Butterworth response there; at low passives the fourth order's gain at the design code is only 0.23 dB below its passband, high on its knee, where that line predicted code 21 for an answer at 31, and the search then kept within two codes of that prediction. And each capture was long: six periods after 3 us on a 1 ns grid at 2.0 MHz and two periods after 10 us at 100 kHz, four to six minutes each on the extracted fourth order.
+
+Fix: the first prediction now inverts the Butterworth magnitude of the filter's order, the corner that a response with the captured gain would have, and moves it by the known step per code. At ss_lowrc it goes from code 12 straight to code 31. Each capture now settles 2 us and fits two periods at 2.0 MHz on a 2 ns grid, and settles 3 us and fits one period at 100 kHz on a 20 ns grid, which read within 0.0003 dB of the longer captures, and the bench's decks solve with KLU, which gives the same gains in about half the time. The fourth order's trim at ss_lowrc now takes three 2.0 MHz captures and 427 s, and the second order's trims take two captures and 127 to 143 s against 457 to 735 s (``signoff run`` of both configurations side by side, every leaf extracted).
+
+Fourth order's attenuation at low passives, -40 C
+-------------------------------------------------
+
+At ss_lowrc, -40 C the fourth order trimmed at 27 C stands at 2.028 MHz, and its attenuation at 4.0 MHz read 22.92 dB against the project's 23 dB (response bench, every leaf extracted). The sections' Q is lowest there: the middle node peaks 2.53 dB against 3.00 dB at tt, so biquad A's Q is about 1.22 for 1.31. Code 31 puts every bank switch in series with its capacitor, and at ss, -40 C and 1.62 V their phase lead is largest. At high passives and 85 C (code 0) the Q is highest and the response peaks most (0.102 dB against 0.2 dB). Code 31 is also the end of the range, so a corner that rises at that code cannot be trimmed back.
+
+The attempts, each on the extracted leaves (response bench at ss_lowrc and ff_highrc, codes of ``benches/code4.spice``):
+
+1. The first build, 1/Q_set = 1/Q + 0.081 in both rows and R = 8.085 kOhm: 22.92 dB, peaking 0.102 dB.
+2. Biquad B's Q lifted 2% (0.04 in place of 0.081): the corner at code 31 rose to 2.052 MHz, and the attenuation fell to 22.80 dB. With R raised 1.2% to 8.180 kOhm to hold the corner, it read 23.20 dB, but the peaking at ff_highrc rose to 0.227 dB, over its row. Biquad A's Q lowered as well (0.10 and 0.11) read 23.18 and 23.27 dB, but with the corner at code 31 fallen to 1.999 and 1.989 MHz, where the 27 C trim would choose a lower code; scaled to a corner of 2.028 MHz with the slope of a fourth-order Butterworth response at twice its corner (34.6 dB per unit of ln f, a hand estimate), that is 22.7 and 22.6 dB, so it was dropped.
+3. Between the two: biquad B at 0.055 with R = 8.142 kOhm read 23.08 and 0.182 dB, and at 0.062 with R = 8.126 kOhm 23.04 and 0.160 dB.
+
+Fix: biquad B takes 0.062 and R = 8.126 kOhm, which parts the two rows' margins evenly. The trim still chooses codes 12, 31 and 0, the corner at tt is 1.9958 MHz and the planted Rq fault peaks 0.36 dB at tt. A wider margin on both rows needs a smaller spread of Q over the corners, which means lower switch resistance in the banks or more bandwidth in the amps; neither is part of this revision.

@@ -17,13 +17,16 @@ UNIT = 1500      # ohm, about, for each unit in series
 
 # r2 = r3 = r in every row
 SECOND = 8510    # 1.87 mhz at mid code
-FOURTH = 8085    # until the fourth order's trim bench recentres it
+FOURTH = 8126    # the fourth order's trim chooses code 12 at tt, 31 and 0 at the passive corners
 SOURCE = 1000    # the source resistance that r1 leaves out
 
-# rq/r is q_set, where 1/q_set = 1/q + 0.081 carries the amps' excess phase read from the
-# second order's own peaking
-RQ_A = 1.1815    # q = 1.3066
-RQ_B = 0.5185    # q = 0.5412
+# rq/r is q_set, where 1/q_set = 1/q + d carries the amps' excess phase. d = 0.081 is read from the
+# second order's own peaking. biquad b takes 0.062, which lifts its q by 1 %: the q of both
+# sections is lowest at low passives and -40 c (code 31, least attenuation at 4 mhz) and highest at
+# high passives and 85 c (code 0, most peaking), and this parts the margins of the two rows evenly
+# (0.04 db each, the fourth order's response bench on the extracted leaves)
+RQ_A = 1.1815    # q = 1.3066, d = 0.081
+RQ_B = 0.5236    # q = 0.5412, d = 0.062
 
 # cell, r, rq/r, r less r1, notes on r1, rq and r2
 ROWS = [

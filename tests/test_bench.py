@@ -232,9 +232,9 @@ def test_main_fourth_order(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "code = 19\n" in out
     assert "gain_rel_db = -2.952\n" in out
-    assert "captures = 5\n" in out
+    assert "captures = 3\n" in out
     assert "fc_mhz = 2.0031\n" in out
-    assert [code for code, frequency, order in calls] == [15, 9, 16, 18, 19, 20]
+    assert [code for code, frequency, order in calls] == [15, 9, 19, 20]
     assert {order for code, frequency, order in calls} == {4}
 
 

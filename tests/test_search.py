@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from trim.search import CORNER_HZ, PASSBAND_HZ, TARGET_DB, nearer, search, slope_db_per_pct, window
+from trim.search import CORNER_HZ, PASSBAND_HZ, TARGET_DB, corner_offset, nearer, search, window
 from trim.tone import CaptureError, load_capture, measure_gain
 
 CASES = Path(__file__).parent / "cases"
@@ -235,13 +235,20 @@ def test_window_default_is_second_order():
     assert window() == (-3.28, -2.76)
 
 
-@pytest.mark.parametrize("order, slope", [(2, 0.0869), (4, 0.1737)])
-def test_slope_against_the_butterworth_magnitude(order, slope):
-    # central difference of the gain at 2 MHz over a 0.1 % move of the corner, per 1 %
-    at_target = 2.0 / (10 ** (-TARGET_DB / 10) - 1) ** (1 / (2 * order))
-    numeric = (butterworth_db(at_target * 1.0005, order) - butterworth_db(at_target * 0.9995, order)) * 10
-    assert slope_db_per_pct(order) == pytest.approx(numeric, rel=1e-3)
-    assert slope_db_per_pct(order) == pytest.approx(slope, abs=1e-4)
+# the corner that a gain at 2 MHz gives, against the Butterworth magnitude it inverts
+@pytest.mark.parametrize("order", [2, 4])
+@pytest.mark.parametrize("corner_mhz", [1.6, 1.94, 2.0, 2.06, 2.6])
+def test_corner_offset_inverts_the_butterworth_magnitude(order, corner_mhz):
+    assert corner_offset(butterworth_db(corner_mhz, order), order) == pytest.approx(math.log(corner_mhz / 2.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("order, gain_db, corner_mhz", [(2, -3.0103, 2.0), (2, -0.2633, 4.0), (4, -0.01693, 4.0), (4, -10.4095, 1.5)])
+def test_corner_offset_known_answers(order, gain_db, corner_mhz):
+    assert math.exp(corner_offset(gain_db, order)) * 2.0 == pytest.approx(corner_mhz, rel=1e-3)
+
+
+def test_corner_offset_holds_a_flat_gain_below_the_top():
+    assert corner_offset(0.0, 2) == corner_offset(0.5, 2) == pytest.approx(-math.log(1e-6) / 4)
 
 
 # prediction from the design code
@@ -252,7 +259,7 @@ def straight(at_design_db, per_code_db, design_code=12):
 @pytest.mark.parametrize(
     "order, design_code, step_pct, excess_db, predicted",
     [
-        (2, 12, 1.7, 0.5, 15),
+        (2, 12, 1.7, 0.5, 16),
         (4, 12, 1.7, 0.5, 14),
         (2, 12, 1.2, 0.5, 17),
         (2, 12, 2.5, 0.5, 14),

@@ -9,9 +9,6 @@ from trim.search import CORNER_HZ, PASSBAND_HZ, TARGET_DB, search
 CASES = Path(__file__).parent / "cases"
 DESIGN = {2: 12, 4: 9}
 
-# derivative of the Butterworth gain at the half-power point, dB per 1 % of corner
-SLOPE = {2: 0.086859, 4: 0.173718}
-
 
 class Part:
     def __init__(self, corner_db, passband_db=0.0):
@@ -54,10 +51,18 @@ def butterworth(order, crossing, step_pct):
     return [-10 * math.log10(1 + (CORNER_HZ / corner) ** (2 * order)) for corner in corners]
 
 
+def predicting(order, steps):
+    # the gain at 2 MHz of a Butterworth response whose corner lies "steps" steps of 1.7 % above
+    # the corner that meets the target, which the design code's capture turns into that many codes
+    at_target = CORNER_HZ / (10 ** (-TARGET_DB / 10) - 1) ** (1 / (2 * order))
+    corner = at_target * 1.017**steps
+    return -10 * math.log10(1 + (CORNER_HZ / corner) ** (2 * order))
+
+
 def straight(order, crossing, predicted):
     # a line through the target at "crossing" whose gain at the design code predicts "predicted"
     design = DESIGN[order]
-    per_code = (predicted - design) * SLOPE[order] * 1.7 / (crossing - design)
+    per_code = (predicting(order, predicted - design) - TARGET_DB) / (crossing - design)
     return [TARGET_DB + per_code * (crossing - code) for code in range(32)]
 
 
@@ -94,10 +99,10 @@ def test_prediction_off(order, crossing, off):
         (2, 17.3, 0, [12, 17, 18]),
         (2, 17.3, 1, [12, 18, 17]),
         (2, 17.3, -1, [12, 16, 17, 18]),
-        (2, 17.3, 2, [12, 19, 18, 17]),
+        (2, 17.3, 2, [12, 19, 17, 18]),
         (2, 17.3, -2, [12, 15, 17, 18]),
         (2, 4.3, 1, [12, 5, 4]),
-        (2, 4.3, -1, [12, 3, 4, 5]),
+        (2, 4.3, -1, [12, 3, 5, 4]),
         (4, 4.3, -1, [9, 3, 5, 4]),
         (4, 20.7, 1, [9, 22, 21, 20]),
         (4, 20.7, 2, [9, 23, 22, 21, 20]),
@@ -113,7 +118,7 @@ def test_captures_in_order(order, crossing, off, codes):
 def test_prediction_off_by_one_on_an_uneven_response(order):
     design = DESIGN[order]
     predicted = design + 3
-    excess = 3 * SLOPE[order] * 1.7
+    excess = predicting(order, 3) - TARGET_DB
     known = {design: TARGET_DB + excess, predicted: TARGET_DB + excess - 0.05, predicted + 1: TARGET_DB + 0.1}
     known[predicted + 2] = TARGET_DB - 0.2
     gains = []
@@ -232,3 +237,17 @@ def test_two_crossings():
         part = Part(gains)
         assert search(part, order=order, design_code=DESIGN[order]).code == 7
         assert len(part.codes) == len(set(part.codes))
+
+
+# the fourth order at low passives: the design code's gain lies far above -3 dB and the answer at
+# the top of the range. with a step per code smaller than the 1.7 % assumed the prediction falls
+# short, and the reach of two codes about it costs one more capture on the way to code 31
+@pytest.mark.parametrize("step_pct, most", [(1.3, 4), (1.7, 2), (2.1, 3)])
+@pytest.mark.parametrize("crossing", [31.3, 33.0, 36.0])
+def test_end_of_range_far_from_the_design_code(step_pct, most, crossing):
+    part = Part(butterworth(4, crossing, step_pct))
+    result = search(part, order=4, design_code=12)
+    assert result.code == 31
+    assert part.codes[0] == 12
+    assert part.codes[-1] == 31
+    assert len(part.codes) <= most

@@ -54,9 +54,13 @@ class Tone:
     max_step: float
 
 
+# the slowest decay in either order is the fourth order's Q = 1.31 section at 2 MHz, 2Q/w0 = 0.21 us,
+# so 2 us of settling leave e^-9 of the code change and the tone's start. captures of the fourth
+# order at ss_lowrc read within 0.0003 dB of the longer captures (3 us and six periods on a 1 ns
+# grid at 2 MHz, 10 us and two periods on a 10 ns grid at 100 kHz) that these replace
 TONES = {
-    PASSBAND_HZ: Tone(PASSBAND_HZ, 10e-6, 2, 10e-9),
-    CORNER_HZ: Tone(CORNER_HZ, 3e-6, 6, 1e-9),
+    PASSBAND_HZ: Tone(PASSBAND_HZ, 3e-6, 1, 20e-9),
+    CORNER_HZ: Tone(CORNER_HZ, 2e-6, 2, 2e-9),
 }
 
 
@@ -119,6 +123,9 @@ def includes(env, top=TOP):
 def netlist(env, code, code_sources, top=TOP):
     lines = [f".include {path}" for path in includes(env, top)]
     lines += [
+        "",
+        "* KLU: the same gains as ngspice's default solver on this circuit in about half the time",
+        ".option klu",
         "",
         f"xdut inp inn outp outn vcm iref d0 d1 d2 d3 d4 vdd 0 {top}",
         "vsupply vdd 0 {vdd}",
@@ -231,7 +238,8 @@ def measure_tone(env, workdir, code, frequency, log, setup):
 
     # the filter has a second dc state with its outputs near 0 V
     names, data = read_table(workdir / capture)
-    errors = common_mode_errors(names, data, setup.pairs, tone.settle - 0.5 / frequency, tone.settle, VCM)
+    stop = tone.settle + tone.periods / frequency
+    errors = common_mode_errors(names, data, setup.pairs, tone.settle, stop, VCM)
     check_common_mode(errors)
 
     gain = measure_gain(load_capture(workdir / capture), frequency, tone.settle, tone.periods, env["vdd"])

@@ -54,12 +54,6 @@ def window(order=ORDER):
     return round(low, 2), round(high, 2)
 
 
-def slope_db_per_pct(order=ORDER):
-    # the gain at the half-power point falls 10 n / ln 10 dB per unit of ln(corner)
-    _check_order(order)
-    return 10 * order / math.log(10) / 100
-
-
 def corner_offset(gain_db, order):
     # ln of the corner over 2 MHz that a Butterworth response with this gain would have; a gain
     # at or above the passband says only that the corner is far above, so it is held just below
@@ -110,17 +104,19 @@ def search(measure, order=ORDER, design_code=DESIGN_CODE, step_pct=STEP_PCT):
     def clamp(code, low=0, high=CODES - 1):
         return min(max(code, low, above + 1), high, below - 1)
 
-    # design code, then the code that its gain predicts
+    # design code, then the code that its gain predicts: the corner that a Butterworth response
+    # with that gain has, moved by the known step per code. a straight line through -3 dB would
+    # fall short where the gain lies far from it, as the fourth order's does at the ends
+    target = corner_offset(TARGET_DB, order)
     capture(design_code)
     if below - above > 1:
-        shift = (gains[design_code] - TARGET_DB) / (slope_db_per_pct(order) * step_pct)
+        shift = (corner_offset(gains[design_code], order) - target) / math.log1p(step_pct / 100)
         capture(clamp(math.floor(design_code + shift + 0.5)))
     predicted = list(gains)[-1]
 
     # each further code comes from the step per code that the last two captures show, but stays
     # within REACH codes of the prediction until those are used up, so that a prediction one code
     # off costs at most two more captures whatever the response does between the codes
-    target = corner_offset(TARGET_DB, order)
     while below - above > 1:
         first, second = list(gains)[-2:]
         offset = corner_offset(gains[second], order)

@@ -124,7 +124,7 @@ The model in `model/` solves the biquad of `spice/network.spice` by nodal analys
 
 ## Trim procedure
 
-The tester drives 1 Vppd through 1 kΩ and fits a sine at the known frequency over whole periods after settling. It measures the gain at 100 kHz first and rejects the part outside 0 ± 0.3 dB. Each gain at 2.0 MHz is then taken relative to it. The first 2.0 MHz capture is at the design code (12). Its gain, with the slope of a Butterworth response near -3 dB and the known step of about 1.7% per code, predicts the code, and further captures at the predicted code and its neighbours find the two adjacent codes either side of -3.01 dB (more code, more capacitance, lower corner) and keep the nearer. Where a capture shows that the prediction was off, the next prediction takes the step per code that the last two captures show, and the search bisects what is left if the gains do not fall with the code. It never captures a code twice. At the ends of the range it may stop on code 0 or 31 without a crossing. The part passes only if its final relative gain lies within the ±3% corner of a Butterworth response of the filter's order, -10·log10(1 + (2.0 MHz/f)^(2n)) at 1.94 and 2.06 MHz, which is -3.28 to -2.76 dB for the second order and -3.57 to -2.53 dB for the fourth. A missing, empty, short, clipped (within 0.1 V of a rail, or a fit residual above 2% of the tone) or non-finite capture raises an error.
+The tester drives 1 Vppd through 1 kΩ and fits a sine at the known frequency over whole periods after settling. It measures the gain at 100 kHz first and rejects the part outside 0 ± 0.3 dB. Each gain at 2.0 MHz is then taken relative to it. The first 2.0 MHz capture is at the design code (12). Its gain gives the corner that a Butterworth response of the filter's order would have with that gain, and that corner with the known step of about 1.7% per code predicts the code, and further captures at the predicted code and its neighbours find the two adjacent codes either side of -3.01 dB (more code, more capacitance, lower corner) and keep the nearer. Where a capture shows that the prediction was off, the next prediction takes the step per code that the last two captures show, and the search bisects what is left if the gains do not fall with the code. It never captures a code twice. At the ends of the range it may stop on code 0 or 31 without a crossing. The part passes only if its final relative gain lies within the ±3% corner of a Butterworth response of the filter's order, -10·log10(1 + (2.0 MHz/f)^(2n)) at 1.94 and 2.06 MHz, which is -3.28 to -2.76 dB for the second order and -3.57 to -2.53 dB for the fourth. A missing, empty, short, clipped (within 0.1 V of a rail, or a fit residual above 2% of the tone) or non-finite capture raises an error. Each 100 kHz capture settles 3 µs and fits one period, and each 2.0 MHz capture settles 2 µs and fits two, ten times the slowest decay of either order (the fourth order's Q = 1.31 section, 0.21 µs); on captures of the fourth order at ss_lowrc these read within 0.0003 dB of captures three times as long.
 
 For every response that falls with the code the search keeps the code that a binary search keeps. `tests/test_search_captures.py` compares both on 312 synthetic responses of both orders, with predictions off by up to two codes either way, steps per code of 1.2 to 2.5% and both ends of the range, and a response with two crossings is the one case where they differ. On the transistor filter it takes two to four 2.0 MHz captures (2 at tt and ff_highrc, 4 at ss_lowrc, trim bench), against five or six for a binary search, so the tester takes three to five captures per part. A response that does not fall with the code can take more captures than a binary search (7 for a flat one).
 
