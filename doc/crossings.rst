@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with a low supply, cold and high passives, and fast transistors with a high supply, hot and low passives. The shortest bench of each block was also run once at the crossings of those ranges, outside CI, by ``benches/crossings.sh``. Each run is one ``signoff sim signoff/filter.toml BENCH`` command with the options below. The tables give the run of this revision, with every leaf extracted and the resistor units 5.73 um wide (logs in ``build/crossings``), and the trim and response tables the run of the previous revision, with 1.41 um units, beside it. The schematic run (``benches/crossings.sh --schematic``) was not repeated for the quieter design.
+The sign-off corners pair slow transistors with a low supply, cold and high passives, and fast transistors with a high supply, hot and low passives. The shortest bench of each block was also run once at the crossings of those ranges, outside CI, by ``benches/crossings.sh``. Each run is one ``signoff sim signoff/filter.toml BENCH`` command with the options below. The tables give the run of revision 34172c2 (not rerun since: the filter's circuit is the same, and later changes shortened its tone and hd3 benches and the trim's captures and moved its decks to the KLU solver, which moved no sign-off figure by more than 0.03 dB), with every leaf extracted and the resistor units 5.73 um wide (logs in ``build/crossings``), and the trim and response tables the run of the previous revision, with 1.41 um units, beside it. The schematic run (``benches/crossings.sh --schematic``) was not repeated for the quieter design.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ Banks and network
      - Code
      - Relative gain (dB), 1.41 um units
      - Corner (MHz), 1.41 um units
-     - Relative gain (dB), this revision
-     - Corner (MHz), this revision
+     - Relative gain (dB), revision 34172c2
+     - Corner (MHz), revision 34172c2
    * - ss, 1.62 V, high
      - ``--corner ss``
      - 0
@@ -171,7 +171,7 @@ Slow transistors with low passives at 1.98 V end 1.95% below 2.06 MHz, and fast 
 
    * - Crossing
      - Corner (MHz), 1.41 um units
-     - Corner (MHz), this revision
+     - Corner (MHz), revision 34172c2
    * - ss_cold_low
      - 2.0476
      - 2.0458
@@ -191,7 +191,7 @@ Slow transistors with low passives at 1.98 V end 1.95% below 2.06 MHz, and fast 
      - 1.9178
      - 1.9244
 
-Against the trim runs above, the trimmed corner moves by -3.0 to -3.2% from 27 to 85 C and by +2.0 to +2.7% from 27 to -40 C in this revision (the drift sweep of the datasheet gives the same). The specification holds the corner at 27 C only, and the share of each block in this drift was not separated.
+Against the trim runs above, the trimmed corner moves by -3.0 to -3.2% from 27 to 85 C and by +2.0 to +2.7% from 27 to -40 C in revision 34172c2 (the drift sweep of the datasheet gives the same). The specification holds the corner at 27 C only, and the share of each block in this drift was not separated.
 
 Bias and start-up
 -----------------

@@ -128,7 +128,7 @@ The code on d4..d0 is binary, with d4 as the MSB. Each bank holds a fixed 75% of
 
 The macro contains no logic. The code is static on pins and the search runs on the tester, so the macro has no logic testbench, reset test or digital flow.
 
-The trim procedure runs on the tester at 27 C. It drives 1 Vppd through 1 kOhm and fits a sine at the known frequency over whole periods after settling. The gain at 100 kHz is measured first, and a part outside 0 ± 0.3 dB is rejected. Every gain at 2.0 MHz is then taken relative to it. The first 2.0 MHz capture is at the design code 12, and its gain predicts the code from the corner of a Butterworth response with that gain and the step per code. Captures at the predicted code and its neighbours find the two codes either side of -3.01 dB and keep the nearer, and at the ends of the range the search may stop on code 0 or 31 without a crossing. The part passes only if its final relative gain lies between -3.28 and -2.76 dB, which is a corner of 1.94 to 2.06 MHz. A part takes one capture at 100 kHz and two to four at 2.0 MHz (trim bench at tt, ss_lowrc and ff_highrc).
+The trim procedure runs on the tester at 27 C. It drives 1 Vppd through 1 kOhm and fits a sine at the known frequency over whole periods after settling. The gain at 100 kHz is measured first, and a part outside 0 ± 0.3 dB is rejected. Every gain at 2.0 MHz is then taken relative to it. The first 2.0 MHz capture is at the design code 12, and its gain predicts the code from the corner of a Butterworth response with that gain and the step per code. Captures at the predicted code and its neighbours find the two codes either side of -3.01 dB and keep the nearer, and at the ends of the range the search may stop on code 0 or 31 without a crossing. The part passes only if its final relative gain lies between -3.28 and -2.76 dB, which is a corner of 1.94 to 2.06 MHz. A part takes one capture at 100 kHz, settled 3 us and fitted over one period, and two at 2.0 MHz, each settled 2 us and fitted over two periods (trim bench at all five corners, sign-off run of this revision).
 
 The testbenches run each corner at the code that this trim chooses at 27 C for the corner's own passives, which is 0 with high resistors and capacitors, 12 with typical passives and 31 with low passives.
 
@@ -148,6 +148,8 @@ The runs are:
 - Amp sign-off. ``signoff run signoff/amp.toml`` in the same run, with the amp alone at tt, ss and ff.
 - Drift sweep. ``make datasheet``, which runs ``datasheet/sweep.py drift`` (Drift of the trimmed corner), with every leaf extracted.
 - Model sweep. ``make datasheet SWEEPS=model``, which runs the ``model`` testbench at the five corners and four crossings (Untrimmed spread, Trim step against code, Output noise density).
+
+Both sweeps were run on revision 34172c2 and not again. The filter's circuit is the same in this revision. Since then its tone and hd3 testbenches were shortened, every deck but the noise decks moved to the KLU solver, and the trim search's captures were shortened; in the sign-off run these changes moved no figure of the filter by more than 0.03 dB (HD3 at ff_highrc, -92.58 against -92.60 dBc).
 
 The verdicts of every sign-off are given in the README.
 

@@ -172,24 +172,24 @@ The plan of the filter was read against the specification before any circuit was
    * - F1
      - The amps' excess phase raises every Q. The built second order peaks 0.054 dB at tt (Q about 0.75 for 0.707), and in the fourth order the same integrators would take Q_A from 1.31 to about 1.46 and peak 0.4 to 0.8 dB.
      - serious
-     - Each Rq of the fourth order is set for 1/Q_set = 1/Q + 0.081, with 0.081 read from the second order's peaking (Rq = 1.1815 R and 0.5185 R). The planted fault ``tests/faults/filter4_rq_no_excess_phase.patch`` sets biquad A's Rq to 1.3066 R in the netlist and the drawing.
-     - row peaking of ``benches/filter4.toml`` and its fault
-     - Met where run: 0.019, 0.001 and 0.102 dB at tt, ss_lowrc and ff_highrc. With the fault the response peaks 0.290 dB at tt (``signoff sim`` of the response bench, every leaf extracted). The configuration is not yet run by CI.
+     - Each Rq of the fourth order is set for 1/Q_set = 1/Q + d: d = 0.081 in biquad A, read from the second order's peaking, and 0.062 in biquad B (F4), so Rq = 1.1815 R and 0.5236 R. The planted fault ``tests/faults/filter4_rq_no_excess_phase.patch`` sets biquad A's Rq to 1.3066 R in the netlist and the drawing.
+     - row peaking of ``signoff/filter4.toml`` and its fault
+     - Met in the CI run of this revision: 0.066, 0.080, 0.000 and 0.160 dB at tt, ss, ss_lowrc and ff_highrc. The fault peaks 0.15 to 0.52 dB and fails the row at three of the four corners; it is caught in CI.
    * - F2
      - The corner of the fourth order with its Q corrected falls about 5% below that of the second order at the same code, so the second order's centring and code map cannot serve it.
      - moderate
-     - R2 = R3 = 8.085 kOhm in both rows, with R1 and Rq following, and the fourth order's own code map ``benches/code4.spice``. At code 12 and tt the corner is 1.9963 MHz, and at 27 C the ends of the range stand at 1.9965 MHz (ss_lowrc, code 31) and 1.9809 MHz (ff_highrc, code 0).
-     - rows main_tt, trimmed_corner and the code rows of ``benches/filter4.toml``
-     - Met at tt and ff_highrc: the trim chooses code 12 and ends at 1.9965 MHz, and code 0 and 1.9811 MHz. The trim at ss_lowrc passed signoff's 30-minute time-out after four 2.0 MHz captures (codes 12, 21, 23, 30), because the prediction from the slope near -3 dB falls short at the end of the range for the fourth order.
+     - R2 = R3 = 8.126 kOhm in both rows, with R1 and Rq following, and the fourth order's own code map ``benches/code4.spice`` (12 at typical, 0 at high and 31 at low passives).
+     - rows main_tt, trimmed_corner and the code rows of ``signoff/filter4.toml``
+     - Met in the CI run of this revision: 1.9958 MHz at code 12 and tt; the trim chooses 12, 0, 31 and 0 at tt, ss, ss_lowrc and ff_highrc and ends at 1.9960, 1.9856, 1.9965 and 1.9804 MHz.
    * - F3
-     - The trim bench was the long pole of CI, and the first CI with the flat macro ran past signoff's 30-minute time-out on every trim (Design failures, Trim runs past signoff's time-out in CI).
+     - The trim bench was the long pole of CI, and the first CI with the flat macro ran past signoff's 30-minute time-out on every trim (Design failures, Trim runs past signoff's time-out in CI). The fourth order's first trim at ss_lowrc passed the time-out too, and its benches took about 75 CPU minutes, more than CI could hold beside the second order.
      - moderate
-     - The search starts at the design code and predicts the code, two to four 2.0 MHz captures in place of five or six. The configurations that run side by side get their own share of the cores. The fourth order's benches, about 75 CPU minutes, do not fit CI beside the second order, so they run by ``make filter4``.
+     - The search starts at the design code and predicts the code from the Butterworth magnitude of the filter's order (Design failures, Fourth order's trim past the time-out at low passives). Its captures are shorter, every deck but the noise decks solves with KLU, and the tone and hd3 decks take the transient's own operating point and shorter windows. ``.ci/run`` runs the fourth order on four cores and the second order on three side by side, and the macro and the leaves on the last core.
      - ``.ci/run``, ``tests/test_search_captures.py``
-     - Met for the second order and the macro. The fourth order stands in ``signoff/pending``.
+     - Met: ``.ci/run`` on a clean clone of this revision passed in 21.3 minutes on 8 cores, every configuration ``SIGNOFF PASS``. Each trim took two or three 2.0 MHz captures, and the longest, the fourth order's at ss_lowrc, took 336 s beside the other runs.
    * - F4
-     - At ss_lowrc and -40 C the fourth order trimmed at 27 C stands at 2.028 MHz with its sections' Q at its lowest, and its attenuation at 4.0 MHz reads 22.92 dB against 23 dB.
+     - At ss_lowrc and -40 C the fourth order trimmed at 27 C stands at 2.028 MHz with its sections' Q at its lowest, and in the first build its attenuation at 4.0 MHz read 22.92 dB against 23 dB. Raising Q alone moves the corner up at code 31, the end of the range, and raises the peaking at ff_highrc, where the Q is highest.
      - moderate
-     - None yet. This is the first attempt at the row.
-     - row attenuation of ``benches/filter4.toml``
-     - Not met: 22.92 dB at ss_lowrc (``signoff sim`` of the response bench, every leaf extracted). It stands in ``signoff/pending``.
+     - Three recorded attempts (Design failures, Fourth order's attenuation at low passives, -40 C). Biquad B's term is 0.062 in place of 0.081, which lifts its Q by 1%, and R rose from 8.085 to 8.126 kOhm to hold the trim codes, which parts the attenuation's and the peaking's margins evenly.
+     - rows attenuation and peaking of ``signoff/filter4.toml``
+     - Met in the CI run of this revision: 23.04 dB at ss_lowrc and 0.160 dB of peaking at ff_highrc, 0.04 dB from each limit. A wider margin on both needs a smaller spread of Q over the corners (lower switch resistance in the banks or more bandwidth in the amps).

@@ -49,24 +49,25 @@ Every figure below is from the `signoff run` of each configuration in `.ci/run` 
 
 The loop-gain crossovers lie at 47 to 76 MHz and the differential gain margins at 8.6 to 10.7 dB in the same run. The noise stretch row of 100 µVrms is met at every corner (93.8 to 99.2 µVrms), with 0.8% to spare at ss, on the leaves and on the flat macro alike. The resistor units of 5.73 µm, which meet the ratio row, cost 0.25 µVrms of noise at ss, and the node-A sinks' larger degeneration took back 1.0 µVrms (design review L6). The model now reads the corner up to 0.47% off the transistors, against 0.094% with the resistor units of 1.41 µm. It carries the resistors' values but not their capacitance to the substrate, which is about fifteen times larger at 5.73 µm.
 
-`make macro-trim` runs the trim on the flat macro at the other four corners, outside CI for its time. On this revision it chose code 0 at ss (1.9906 MHz) and ff_highrc (1.9869 MHz) and code 31 at ff (2.0113 MHz) and ss_lowrc (2.0124 MHz), the codes of the map, with two or four 2.0 MHz captures (`signoff sim signoff/macro.toml trim --corner ss,ff,ss_lowrc,ff_highrc`, 11 minutes on 4 cores beside other runs).
+`make macro-trim` runs the trim on the flat macro at the other four corners, outside CI for its time. On this revision it chose code 0 at ss (1.9906 MHz) and ff_highrc (1.9869 MHz) and code 31 at ff (2.0113 MHz) and ss_lowrc (2.0124 MHz), the codes of the map, with two 2.0 MHz captures at each (`signoff sim signoff/macro.toml trim --corner ss,ff,ss_lowrc,ff_highrc -j 4`, about 2 minutes on 4 cores).
 
-`.ci/run` on a clean clone of this revision, with an empty HOME and a read-only copy of the shared folder beside it, passed in 23.4 minutes on 8 cores. Its last lines:
+`.ci/run` on a clean clone of this revision, with an empty HOME and a read-only copy of the shared folder beside it, passed in 21.3 minutes on 8 cores (1280 s). `signoff/filter4.toml`, on four cores, ended last, at 21.3 minutes; `signoff/filter.toml`, on three, at 16.3 minutes; and the macro and the leaves, one after another on the last core, at 9.7 minutes. Its last lines:
 
 | Configuration | Last line |
 |---|---|
-| tests | `426 passed` |
+| tests | `448 passed` |
 | signoff/amp.toml | `SIGNOFF PASS amp: 6 passed; not applicable: lef, rebuilt, goals` |
 | signoff/bias.toml | `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults` |
 | signoff/bias4.toml | `SIGNOFF PASS bias4: 5 passed; not applicable: lef, rebuilt, goals, faults` |
 | signoff/capbank.toml | `SIGNOFF PASS capbank: 6 passed; not applicable: lef, rebuilt, goals` |
 | signoff/filter.toml | `SIGNOFF PASS filter: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
+| signoff/filter4.toml | `SIGNOFF PASS filter4: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
 | signoff/macro.toml | `SIGNOFF PASS macro: 6 passed; not applicable: rebuilt, goals, faults` |
 | signoff/resistors.toml | `SIGNOFF PASS resistors: 5 passed; not applicable: lef, rebuilt, goals, faults` |
 | signoff/resistors_a.toml | `SIGNOFF PASS resistors_a: 5 passed; not applicable: lef, rebuilt, goals, faults` |
 | signoff/resistors_b.toml | `SIGNOFF PASS resistors_b: 5 passed; not applicable: lef, rebuilt, goals, faults` |
 
-`signoff/pending`, which CI prints, holds the fourth order alone (section Fourth order). No release run was made of this revision. The last release runs, of an earlier revision with only the amp drawn, ended `SIGNOFF PASS` for both the filter and the amp.
+`signoff/pending`, which CI prints, is empty: every row of the specification and of the project is met and every cell and fault is built. No release run was made of this revision. The last release runs, of an earlier revision with only the amp drawn, ended `SIGNOFF PASS` for both the filter and the amp.
 
 ## Layout
 
@@ -92,14 +93,14 @@ The top adds about 38 to 42 fF to each summing node, 75 to 80 fF to each output 
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, except the trim search, which is a command bench (`python3 -m trim.bench`). signoff supplies the models, corner, temperature and mismatch seed. Every deck drives 1 Vppd through 1 kΩ per leg, loads each output with 2 pF, feeds `iref` from a current source and the code pins through 1 kΩ, and runs at the code that the 27 C trim chooses for the corner's own passives (`benches/code.spice`). Every deck that starts from an operating point measures nothing unless both output common modes lie within 20 mV of `vcm`, because the filter has a second DC state with its outputs near ground.
+The benches are plain ngspice decks in `benches/`, except the trim search, which is a command bench (`python3 -m trim.bench`). signoff supplies the models, corner, temperature and mismatch seed. Every deck drives 1 Vppd through 1 kΩ per leg, loads each output with 2 pF, feeds `iref` from a current source and the code pins through 1 kΩ, and runs at the code that the 27 C trim chooses for the corner's own passives (`benches/code.spice`). Every deck that starts from an operating point measures nothing unless both output common modes lie within 20 mV of `vcm`, because the filter has a second DC state with its outputs near ground; the transient decks read this at their own first sample. Every deck but the noise decks solves with KLU (`.option klu`), which gave the same figures as ngspice's default solver on the extracted filters (gains to 1e-8 dB, margins to 0.001 degrees) in about half the time. The noise decks keep the default solver, because KLU breaks .noise in this ngspice (Tool notes, section ngspice).
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | response | ac | `fc_mhz`, the -3 dB corner relative to 100 kHz, and `peaking_db`, the largest gain above it |
 | loop | ac, double injection, with the top's wire loads of `spice/wiring.spice` | `ota1_pm_deg`, `ota2_pm_deg`, `ota1_cm_pm_deg`, `ota2_cm_pm_deg`, with crossovers and gain margins |
-| tone | tran, 100 kHz | `gain_db` from the source EMF, `cm_error_mv` of both amps |
-| hd3 | tran, 500 kHz, 1 ns grid | `hd3_dbc` over four whole periods |
+| tone | tran, 100 kHz, one period after 3 µs | `gain_db` from the source EMF, `cm_error_mv` of both amps |
+| hd3 | tran, 500 kHz, 2 ns grid | `hd3_dbc` over two whole periods after 3 µs |
 | noise | .noise | `out_uvrms`, differential, 10 kHz to 2 MHz |
 | powerup | tran from every node at 0 V | `settle_us`, `idd_ma` |
 | headroom | op, ss only | `margin_mv`, how far `vcm` can fall in 10 mV steps before a device of either input pair, its tail, the CMFB amplifier or the PMOS gate stack (xmbp, xmbc, the fixed and steered loads) leaves saturation |
@@ -126,7 +127,7 @@ The model in `model/` solves the biquad of `spice/network.spice` by nodal analys
 
 The tester drives 1 Vppd through 1 kΩ and fits a sine at the known frequency over whole periods after settling. It measures the gain at 100 kHz first and rejects the part outside 0 ± 0.3 dB. Each gain at 2.0 MHz is then taken relative to it. The first 2.0 MHz capture is at the design code (12). Its gain gives the corner that a Butterworth response of the filter's order would have with that gain, and that corner with the known step of about 1.7% per code predicts the code, and further captures at the predicted code and its neighbours find the two adjacent codes either side of -3.01 dB (more code, more capacitance, lower corner) and keep the nearer. Where a capture shows that the prediction was off, the next prediction takes the step per code that the last two captures show, and the search bisects what is left if the gains do not fall with the code. It never captures a code twice. At the ends of the range it may stop on code 0 or 31 without a crossing. The part passes only if its final relative gain lies within the ±3% corner of a Butterworth response of the filter's order, -10·log10(1 + (2.0 MHz/f)^(2n)) at 1.94 and 2.06 MHz, which is -3.28 to -2.76 dB for the second order and -3.57 to -2.53 dB for the fourth. A missing, empty, short, clipped (within 0.1 V of a rail, or a fit residual above 2% of the tone) or non-finite capture raises an error. Each 100 kHz capture settles 3 µs and fits one period, and each 2.0 MHz capture settles 2 µs and fits two, ten times the slowest decay of either order (the fourth order's Q = 1.31 section, 0.21 µs); on captures of the fourth order at ss_lowrc these read within 0.0003 dB of captures three times as long.
 
-For every response that falls with the code the search keeps the code that a binary search keeps. `tests/test_search_captures.py` compares both on 312 synthetic responses of both orders, with predictions off by up to two codes either way, steps per code of 1.2 to 2.5% and both ends of the range, and a response with two crossings is the one case where they differ. On the transistor filter it takes two to four 2.0 MHz captures (2 at tt and ff_highrc, 4 at ss_lowrc, trim bench), against five or six for a binary search, so the tester takes three to five captures per part. A response that does not fall with the code can take more captures than a binary search (7 for a flat one).
+For every response that falls with the code the search keeps the code that a binary search keeps. `tests/test_search_captures.py` compares both on 312 synthetic responses of both orders, with predictions off by up to two codes either way, steps per code of 1.2 to 2.5% and both ends of the range, and a response with two crossings is the one case where they differ. In the CI run of this revision it took two 2.0 MHz captures at every corner of the second order and on the flat macro, and two on the fourth order at tt, ss and ff_highrc and three at ss_lowrc (trim bench), against five or six for a binary search, so the tester takes three captures per part of the second order and three or four of the fourth, the 100 kHz capture included. Each search ended on two adjacent codes either side of -3.01 dB or on an end code with no crossing beyond it, which a binary search on the same part would also keep; no binary search was run on the transistor filter. A response that does not fall with the code can take more captures than a binary search (7 for a flat one).
 
 ## Fourth order
 
@@ -139,27 +140,28 @@ The fourth-order filter `filter4` (`spice/filter4.spice`) has the pins and opera
    bias4: iref ─► ib1..ib4        d[4:0] ─► 8 banks
 ```
 
-The high-Q section comes first, so the low-Q section filters its peaked noise. R2 = R3 = R = 8.085 kΩ in both rows. Each Rq is set for 1/Q_set = 1/Q + 0.081 (Rq = 1.1815·R and 0.5185·R), which carries the amps' excess phase that the second order's own peaking shows (0.054 dB, Q about 0.75 for 0.707). Without that term biquad A's Q rises and the response peaks 0.29 dB at tt. `resistors_a`, `resistors_b` and `bias4` are drawn by `layout/resistors.tcl` and `layout/bias.tcl` from their own netlists and signed off alone (`signoff/resistors_a.toml`, `signoff/resistors_b.toml`, `signoff/bias4.toml`). The fourth order has its own code map, `benches/code4.spice` (12 at typical, 0 at high and 31 at low passives).
+The high-Q section comes first, so the low-Q section filters its peaked noise. R2 = R3 = R = 8.126 kΩ in both rows. Each Rq is set for 1/Q_set = 1/Q + d, which carries the amps' excess phase: d = 0.081 for biquad A, read from the second order's own peaking (0.054 dB, Q about 0.75 for 0.707), and 0.062 for biquad B (Rq = 1.1815·R and 0.5236·R). The sections' Q is lowest at low passives and -40 C, where code 31 puts every bank switch in series with its capacitor, and highest at high passives and 85 C; biquad B's smaller term parts the margins of the attenuation row (lowest at ss_lowrc) and the peaking row (highest at ff_highrc) evenly, and R holds the trim codes where they were (Design failures, Fourth order's attenuation at low passives, -40 C). Without the term biquad A's Q rises and the response peaks 0.36 dB at tt. `resistors_a`, `resistors_b` and `bias4` are drawn by `layout/resistors.tcl` and `layout/bias.tcl` from their own netlists and signed off alone (`signoff/resistors_a.toml`, `signoff/resistors_b.toml`, `signoff/bias4.toml`). The fourth order has its own code map, `benches/code4.spice` (12 at typical, 0 at high and 31 at low passives).
 
-Its configuration, `benches/filter4.toml` (kind models, every leaf extracted, corners tt, ss_lowrc and ff_highrc), is not yet run by CI and is not signed off. Its benches take about 75 CPU minutes, more than CI's 30 minutes allow beside the second order, and the attenuation row misses at ss_lowrc. `signoff/pending` holds it. `make filter4` runs it. The figures below are from `signoff sim` of each bench at each corner of that configuration, every leaf extracted. No figure comes from the model, which does not cover the fourth order yet, and the fourth order has no drawn top and no datasheet section yet.
+Its configuration, `signoff/filter4.toml` (kind models, every leaf extracted, corners tt, ss, ss_lowrc and ff_highrc), runs in `.ci/run` beside the second order's and ends `SIGNOFF PASS`. Its limits are the project's, each with a comment that says where it comes from. The noise at 85 C was worst at ss in the first runs (130.3 µVrms against 129.4 at ff_highrc), so ss is a corner of every row. `make filter4` runs it alone, and `make sim CONFIG=signoff/filter4.toml BENCH=loop CORNER=ss_lowrc` one bench at one corner. The planted fault `tests/faults/filter4_rq_no_excess_phase.patch` sets biquad A's Rq to 1.3066·R in the netlist and the drawing; the peaking row catches it at three of the four corners (0.15 to 0.52 dB). The figures below are from that CI run, every leaf extracted, with the wire loads that the second order's drawn top puts between its leaves (`spice/wiring.spice`) on each biquad of `spice/filter4.spice`. No figure comes from the model, which does not cover the fourth order yet. The fourth order's model, its datasheet section and its drawn top come later.
 
-| Row (project's) | Limit | tt | ss_lowrc | ff_highrc |
-|---|---|---|---|---|
-| Corner at the design code 12 | 1.94 to 2.06 MHz | 1.9963 MHz | | |
-| Trim code and trimmed corner at 27 C | 1.94 to 2.06 MHz | code 12, 1.9965 MHz | past signoff's 30-minute time-out after captures at codes 12, 21, 23 and 30 | code 0, 1.9811 MHz |
-| In-loop phase margin, worst of four amps | at least 55 deg | 69.0 deg | 63.5 deg | 70.8 deg |
-| Common-mode loop margin, worst of four amps | at least 45 deg | 64.9 deg | 59.6 deg | 68.8 deg |
-| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.007 dB | -0.231 dB | +0.156 dB |
-| Output common-mode error, 1 Vppd | at most 20 mV | 0.024 mV, 4.26 mV over ten mismatch samples | 0.062 mV | 0.022 mV |
-| Attenuation at 4.0 MHz | at least 23 dB | 24.19 dB | 22.92 dB (missed) | 25.96 dB |
-| Peaking above the 100 kHz gain | at most 0.2 dB | 0.019 dB | 0.001 dB | 0.102 dB |
-| HD3, 1 Vppd at 500 kHz, output | at most -60 dBc | -99.8 dBc | -104.9 dBc | -88.1 dBc |
-| HD3 of the middle node at its largest gain | at most -60 dBc | -83.8 dBc at 1.67 MHz | -90.9 dBc | -77.7 dBc |
-| Output noise, 10 kHz to 2 MHz at 85 C | at most 150 µVrms | 127.0 µVrms | 124.6 µVrms | 129.4 µVrms |
-| Supply current, idle | at most 6 mA at tt | 4.99 mA | 4.52 mA | 5.30 mA |
-| Start-up, every amp within 20 mV | at most 10 µs | 4.34 µs | 3.39 µs | 4.94 µs |
+| Row (project's) | Limit | tt | ss | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| Corner at the design code 12 | 1.94 to 2.06 MHz | 1.9958 MHz | | | |
+| Trim code and trimmed corner at 27 C | 1.94 to 2.06 MHz | code 12, 1.9960 MHz | code 0, 1.9856 MHz | code 31, 1.9965 MHz | code 0, 1.9804 MHz |
+| 2.0 MHz captures of the trim search | | 2 | 2 | 3 | 2 |
+| In-loop phase margin, worst of four amps | at least 55 deg | 69.0 deg | 71.8 deg | 63.5 deg | 70.8 deg |
+| Common-mode loop margin, worst of four amps | at least 45 deg | 64.9 deg | 67.8 deg | 59.6 deg | 68.8 deg |
+| Passband gain at 100 kHz | 0 ± 0.3 dB | -0.007 dB | +0.097 dB | -0.229 dB | +0.156 dB |
+| Output common-mode error, 1 Vppd | at most 20 mV | 0.024 mV, 4.26 mV over ten mismatch samples | 0.089 mV | 0.062 mV | 0.022 mV |
+| Attenuation at 4.0 MHz | at least 23 dB | 24.32 dB | 23.70 dB | 23.04 dB | 26.09 dB |
+| Peaking above the 100 kHz gain | at most 0.2 dB | 0.066 dB | 0.080 dB | 0.000 dB | 0.160 dB |
+| HD3, 1 Vppd at 500 kHz, output | at most -60 dBc (stretch -70) | -99.7 dBc | -94.0 dBc | -104.9 dBc | -87.9 dBc |
+| HD3 of the middle node at its largest gain | at most -60 dBc | -84.0 dBc at 1.66 MHz | -80.4 dBc at 1.69 MHz | -91.1 dBc at 1.71 MHz | -77.6 dBc at 1.59 MHz |
+| Output noise, 10 kHz to 2 MHz at 85 C | at most 150 µVrms | 127.1 µVrms | 130.3 µVrms | 124.7 µVrms | 129.5 µVrms |
+| Supply current, idle | at most 6 mA at tt | 4.99 mA | 4.52 mA | 4.52 mA | 5.30 mA |
+| Start-up, every amp within 20 mV | at most 10 µs | 4.34 µs | 3.51 µs | 3.39 µs | 4.94 µs |
 
-The attenuation at ss_lowrc is taken at -40 C, where the corner of the part trimmed at 27 C stands at 2.028 MHz and the section Q sits lowest (0.001 dB of peaking), so 4.0 MHz is less than twice the corner. This is the first attempt at the row. The trim search took two 2.0 MHz captures at tt. At ss_lowrc, where the answer lies at the end of the range, its prediction from the slope near -3 dB falls short for the fourth order, and after four 2.0 MHz captures without reaching code 31 the run passed signoff's 30-minute time-out (a shared machine, two runs on two cores). The trim runs at tt and ff_highrc took 14 to 19 minutes.
+The tightest rows are the attenuation at ss_lowrc, taken at -40 C, where the part trimmed at 27 C stands at 2.028 MHz with its sections' Q lowest (0.04 dB of margin), and the peaking at ff_highrc (0.04 dB of margin). The loop crossovers lie at 14 to 76 MHz and the gain margins at 8.6 to 23.2 dB, common-mode loops included. A part of the fourth order takes one capture at 100 kHz and two or three at 2.0 MHz on the tester.
 
 ## Set-up
 
@@ -170,7 +172,7 @@ make test      # tests of the trim procedure (creates build/venv with numpy and 
 make signoff   # builds the layouts, then signoff run on every configuration in signoff/
 ```
 
-The filter's rows run on the drawn leaves and the macro's rows on the whole macro, which `make layout` builds from their scripts into `build/layout/`, with the LEF abstract in `build/lef/`. `.ci/run` runs the tests, builds the layouts, runs the antenna check, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`, with `signoff/filter.toml` and `signoff/macro.toml` side by side. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (leaves extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 36 minutes on 4 cores with every leaf extracted, beside the datasheet sweeps). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 13 minutes on 2 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 11 minutes on 2 cores, both with every leaf extracted and beside the crossing runs), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
+The filter's rows run on the drawn leaves and the macro's rows on the whole macro, which `make layout` builds from their scripts into `build/layout/`, with the LEF abstract in `build/lef/`. `.ci/run` runs the tests, builds the layouts, runs the antenna check, prints `signoff/pending`, compares the locked limits with `signoff lock` and runs `signoff run` on every configuration in `signoff/`: `signoff/filter4.toml` on four cores and `signoff/filter.toml` on three side by side, and the macro and the leaves one after another on the last core. One bench at one corner runs with `make sim BENCH=tone CORNER=ss`, and `make noise-split CORNER=ss` prints the output noise by device group at 85 C. `make crossings` (leaves extracted) and `make crossings-schematic` run the shortest bench of each block at the crossings of the ranges through `benches/crossings.sh`, outside CI (about 36 minutes on 4 cores with every leaf extracted, beside the datasheet sweeps). `make datasheet` runs the datasheet's transistor sweeps into `doc/data/` (`SWEEPS=drift`, the drift of the trimmed corner, about 13 minutes on 2 cores, and `SWEEPS=model`, the model bench at the corners and crossings, about 11 minutes on 2 cores, both with every leaf extracted and beside the crossing runs), and `make datasheet-plots` draws its pictures from those files alone, with matplotlib installed into `build/venv` for it. Neither runs in CI.
 
 ## Tools
 
@@ -205,11 +207,11 @@ The filter's rows run on the drawn leaves and the macro's rows on the whole macr
 | spice/bias.spice | mirror tree from iref, with its end dummies |
 | spice/resistors.spice | the eight integrator resistors as units in series, with two end dummies, typed out by spice/resistors.py |
 | spice/network.spice | the resistors and the four banks of the biquad |
-| spice/wiring.spice | the capacitance that the drawn top adds to the nets between the leaves, for the loop bench |
+| spice/wiring.spice | the capacitance that the drawn top adds to the nets between the leaves, for the loop bench and each biquad of the fourth order |
 | spice/filter4.spice | the fourth order, its two biquads and their networks |
 | spice/resistors_a.spice, resistors_b.spice | the fourth order's resistor rows, typed out by spice/resistors.py with their design values (`*_design.spice`) |
 | spice/bias4.spice | mirror tree from iref with four outputs |
-| benches/*4.sp, benches/code4.spice, benches/filter4.toml | the fourth order's decks, code map and configuration, not yet run by CI |
+| benches/*4.sp, benches/code4.spice | the fourth order's decks and code map, run by signoff/filter4.toml |
 | spice/filter.spice | the macro |
 | layout/amp.tcl, capbank.tcl, resistors.tcl, bias.tcl | Magic scripts that draw each leaf from the kit's device generators, with the sizes read from its schematic, and layout/common.tcl, the procedures they share |
 | layout/filter.tcl | Magic script that places the drawn leaves and wires the macro |
@@ -220,5 +222,5 @@ The filter's rows run on the drawn leaves and the macro's rows on the whole macr
 | model/ | the model of errors and noise and its command bench, and the noise split by device group (`model/split.py`) |
 | datasheet/ | sweeps of the datasheet (`sweep.py`) and its plots (`plots.py`) |
 | tests/ | tests of the trim procedure, of the model and its bench's readers, of the datasheet sweep's reader and of the sizes that benches copy from the blocks, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the filter, of the flat macro and of each drawn leaf, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the filter, of the fourth order, of the flat macro and of each drawn leaf, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, crossing runs, the plots and the layout pictures, and in doc/data/ the sweep results behind the datasheet |
