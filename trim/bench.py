@@ -53,6 +53,10 @@ class Tone:
     periods: int
     max_step: float
 
+    @property
+    def stop(self):
+        return self.settle + self.periods / self.frequency
+
 
 # the slowest decay in either order is the fourth order's Q = 1.31 section at 2 MHz, 2Q/w0 = 0.21 us,
 # so 2 us of settling leave e^-9 of the code change and the tone's start. captures of the fourth
@@ -146,7 +150,6 @@ def netlist(env, code, code_sources, top=TOP):
 
 
 def tone_deck(env, code, tone, capture, setup):
-    stop = tone.settle + tone.periods / tone.frequency
 
     # the code is applied after power-up with real edges, so the filter also settles from a code change
     def code_source(bit, level):
@@ -165,7 +168,7 @@ def tone_deck(env, code, tone, capture, setup):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {tone.max_step:g} {stop:g} 0 {tone.max_step:g}",
+        f"tran {tone.max_step:g} {tone.stop:g} 0 {tone.max_step:g}",
         f"wrdata {capture} {saved}",
         ".endc",
         ".end",
@@ -238,8 +241,7 @@ def measure_tone(env, workdir, code, frequency, log, setup):
 
     # the filter has a second dc state with its outputs near 0 V
     names, data = read_table(workdir / capture)
-    stop = tone.settle + tone.periods / frequency
-    errors = common_mode_errors(names, data, setup.pairs, tone.settle, stop, VCM)
+    errors = common_mode_errors(names, data, setup.pairs, tone.settle, tone.stop, VCM)
     check_common_mode(errors)
 
     gain = measure_gain(load_capture(workdir / capture), frequency, tone.settle, tone.periods, env["vdd"])
