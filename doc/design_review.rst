@@ -186,7 +186,7 @@ The plan of the filter was read against the specification before any circuit was
      - moderate
      - The search starts at the design code and predicts the code from the Butterworth magnitude of the filter's order (Design failures, Fourth order's trim past the time-out at low passives). Its captures are shorter, every deck but the noise decks solves with KLU, and the tone and hd3 decks take the transient's own operating point and shorter windows. ``.ci/run`` runs the fourth order on four cores and the second order on three side by side, and the macro and the leaves on the last core.
      - ``.ci/run``, ``tests/test_search_captures.py``
-     - Met: ``.ci/run`` on a clean clone of this revision passed in 21.3 minutes on 8 cores, every configuration ``SIGNOFF PASS``. Each trim took two or three 2.0 MHz captures, and the longest, the fourth order's at ss_lowrc, took 336 s beside the other runs.
+     - Met: ``.ci/run`` on a clean clone of this revision passed in 26.3 minutes on 8 cores, and on a clean clone of 5688a46, with the same circuits and benches, in 21.3 minutes, every configuration ``SIGNOFF PASS`` in both. Each trim took two or three 2.0 MHz captures, and the longest, the fourth order's at ss_lowrc, took 336 s beside the other runs (run of 5688a46).
    * - F4
      - At ss_lowrc and -40 C the fourth order trimmed at 27 C stands at 2.028 MHz with its sections' Q at its lowest, and in the first build its attenuation at 4.0 MHz read 22.92 dB against 23 dB. Raising Q alone moves the corner up at code 31, the end of the range, and raises the peaking at ff_highrc, where the Q is highest.
      - moderate

@@ -227,7 +227,7 @@ Fourth order's trim past the time-out at low passives
 
 The first trim of the fourth order at ss_lowrc passed signoff's 30-minute time-out after 2.0 MHz captures at codes 12, 21, 23 and 30 (trim bench, every leaf extracted, two runs on two cores). Two causes added up. The first prediction was a straight line through -3 dB with the slope of a Butterworth response there; at low passives the fourth order's gain at the design code is only 0.23 dB below its passband, high on its knee, where that line predicted code 21 for an answer at 31, and the search then kept within two codes of that prediction. And each capture was long: six periods after 3 us on a 1 ns grid at 2.0 MHz and two periods after 10 us at 100 kHz, four to six minutes each on the extracted fourth order.
 
-Fix: the first prediction now inverts the Butterworth magnitude of the filter's order, the corner that a response with the captured gain would have, and moves it by the known step per code. At ss_lowrc it goes from code 12 straight to code 31. Each capture now settles 2 us and fits two periods at 2.0 MHz on a 2 ns grid, and settles 3 us and fits one period at 100 kHz on a 20 ns grid, which read within 0.0003 dB of the longer captures, and the bench's decks solve with KLU, which gives the same gains in about half the time. In the CI run of this revision the fourth order's trim at ss_lowrc took three 2.0 MHz captures and 336 s, its other trims two captures and 247 to 257 s, and the second order's trims two captures and 94 to 103 s, against 457 to 735 s in the CI run before (every leaf extracted).
+Fix: the first prediction now inverts the Butterworth magnitude of the filter's order, the corner that a response with the captured gain would have, and moves it by the known step per code. At ss_lowrc it goes from code 12 straight to code 31. Each capture now settles 2 us and fits two periods at 2.0 MHz on a 2 ns grid, and settles 3 us and fits one period at 100 kHz on a 20 ns grid, which read within 0.0003 dB of the longer captures, and the bench's decks solve with KLU, which gives the same gains in about half the time. In the CI run of 5688a46 the fourth order's trim at ss_lowrc took three 2.0 MHz captures and 336 s, its other trims two captures and 247 to 257 s, and the second order's trims two captures and 94 to 103 s, against 457 to 735 s in the CI run before (every leaf extracted).
 
 Fourth order's attenuation at low passives, -40 C
 -------------------------------------------------

@@ -51,7 +51,7 @@ The loop-gain crossovers lie at 47 to 76 MHz and the differential gain margins a
 
 `make macro-trim` runs the trim on the flat macro at the other four corners, outside CI for its time. On this revision it chose code 0 at ss (1.9906 MHz) and ff_highrc (1.9869 MHz) and code 31 at ff (2.0113 MHz) and ss_lowrc (2.0124 MHz), the codes of the map, with two 2.0 MHz captures at each (`signoff sim signoff/macro.toml trim --corner ss,ff,ss_lowrc,ff_highrc -j 4`, about 2 minutes on 4 cores).
 
-`.ci/run` on a clean clone of this revision, with an empty HOME and a read-only copy of the shared folder beside it, passed in 21.3 minutes on 8 cores (1280 s). `signoff/filter4.toml`, on four cores, ended last, at 21.3 minutes; `signoff/filter.toml`, on three, at 16.3 minutes; and the macro and the leaves, one after another on the last core, at 9.7 minutes. Its last lines:
+`.ci/run` on a clean clone of this revision, with an empty HOME and a read-only copy of the shared folder beside it, passed in 26.3 minutes on 8 cores (1575 s). `signoff/filter4.toml`, on four cores, ended last; `signoff/filter.toml`, on three, ended at 21.6 minutes; and the macro and the leaves, one after another on the last core, at 14.7 minutes. Every figure in the tables below was the same in the run of 5688a46, whose circuits, benches and trim procedure are those of this revision, and which passed in 21.3 minutes on the same machine; every configuration of the later run took 25 to 60% longer with the same figures, and the commits between the two change no deck or netlist. Its last lines:
 
 | Configuration | Last line |
 |---|---|
